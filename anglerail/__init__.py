@@ -1,0 +1,1 @@
+"""Measurement and trim code shared by the ngspice benches and the tester."""

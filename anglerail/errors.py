@@ -1,0 +1,5 @@
+"""Error for measurement input we cannot trust."""
+
+
+class MeasurementError(Exception):
+    pass

@@ -1,0 +1,19 @@
+* angle-rail: rail-to-rail class-AB unity-gain buffer
+
+.include ar_bias.spice
+.include ar_input.spice
+.include ar_summing.spice
+.include ar_output.spice
+.include ar_trimdac.spice
+
+.subckt angle_rail vdd vss inp inm out ibias trim0 trim1 trim2 trim3 trim4 trim5
+Xbias vdd vss ibias bp_tail vref_hi vref_lo bp_casc bn_casc ar_bias
+Xinput vdd vss inp inm nd1 nd2 pd1 pd2 ibias bp_tail vref_hi vref_lo ar_input
+Xsumming vdd vss nd1 nd2 pd1 pd2 gp gn ibias bp_tail bp_casc bn_casc ar_summing
+Xoutput vdd vss gp gn out ar_output
+Xtrim vdd vss ibias nd1 nd2 trim0 trim1 trim2 trim3 trim4 trim5 ar_trimdac
+
+* wire load of the output run to the pin
+XCOUT out vss cparasitic c=50f
+
+.ends angle_rail

@@ -1,0 +1,19 @@
+* angle-rail output stage: common-source class-AB pair with Miller capacitors
+
+.subckt ar_output vdd vss gp gn out
+
+* M25 M26, 14 uA quiescent
+* 28 fingers each in moderate inversion, near the kit's gm/Id ceiling without
+* loading the gates so much that the second pole moves in.
+XM25 out gp vdd vdd sg13_hv_pmos w=112u l=0.5u ng=28
+XM26 out gn vss vss sg13_hv_nmos w=42u l=0.5u ng=28
+
+* CM1 CM2, 1.25 pF each, bottom plates on out
+XCM1 gp out cap_cmim w=28.8u l=28.8u
+XCM2 gn out cap_cmim w=28.8u l=28.8u
+
+* wire loads
+XCGP gp vss cparasitic c=30f
+XCGN gn vss cparasitic c=30f
+
+.ends ar_output
