@@ -90,3 +90,35 @@ def final_value(t, v, t_from):
     if tail.size == 0:
         raise MeasurementError(f"no samples at or after t_from {t_from:.6g} s")
     return float(tail.mean())
+
+
+def held_from(t, held, t_from):
+    """Time from t_from after which every condition in `held` stays true to the end.
+
+    `held` is a boolean array, or a list of them, sampled at t. A record that ends
+    with a condition false gives its own length from t_from and settled False.
+    """
+    t = finite(t, "time", min_length=2)
+    increasing(t, "time")
+    t_from = number(t_from, "t_from")
+    if not t[0] <= t_from < t[-1]:
+        raise MeasurementError(
+            f"t_from {t_from:.6g} s is outside the record ({t[0]:.6g} to {t[-1]:.6g} s)")
+
+    conditions = [held] if np.ndim(held) == 1 else list(held)
+    if not conditions:
+        raise MeasurementError("no conditions to hold")
+    every = np.ones(len(t), dtype=bool)
+    for n, condition in enumerate(conditions):
+        condition = np.asarray(condition)
+        if condition.dtype != bool:
+            raise MeasurementError(f"condition {n} is not boolean")
+        same_length("time", t, f"condition {n}", condition)
+        every &= condition
+
+    if not every[-1]:
+        return Settling(float(t[-1] - t_from), False)
+    broken = np.flatnonzero(~every)
+    if broken.size == 0 or t[broken[-1] + 1] <= t_from:
+        return Settling(0.0, True)
+    return Settling(float(t[broken[-1] + 1] - t_from), True)

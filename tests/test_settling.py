@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from anglerail.errors import MeasurementError
-from anglerail.settling import Settling, final_value, settling_time, slew_rate
+from anglerail.settling import Settling, final_value, held_from, settling_time, slew_rate
 
 TAU = 1e-6
 T_STEP = 2e-6
@@ -89,3 +89,46 @@ def test_final_value():
     assert final_value(TIME, v, 15e-6) == pytest.approx(0.9, abs=1e-6)
     with pytest.raises(MeasurementError, match="t_from"):
         final_value(TIME, v, 30e-6)
+
+
+# start-up: every condition must hold from one time to the end
+START_TIME = np.linspace(0, 100e-6, 1001)
+
+
+def test_held_from_takes_the_latest_condition():
+    early = START_TIME >= 20e-6
+    late = START_TIME >= 35e-6
+    for order in ([early, late], [late, early]):
+        result = held_from(START_TIME, order, 10e-6)
+        assert result.settled
+        assert result.time == pytest.approx(25e-6)
+
+
+def test_held_from_counts_a_late_dropout():
+    dropout = (START_TIME >= 20e-6) & ~((START_TIME > 60e-6) & (START_TIME < 70e-6))
+    result = held_from(START_TIME, dropout, 10e-6)
+    assert result.settled
+    assert result.time == pytest.approx(60e-6, abs=0.2e-6)
+
+
+def test_held_from_before_t_from_is_zero():
+    result = held_from(START_TIME, START_TIME >= 5e-6, 10e-6)
+    assert result == Settling(0.0, True)
+
+
+def test_held_from_never_settles():
+    stuck = START_TIME < 50e-6
+    result = held_from(START_TIME, [START_TIME >= 0, stuck], 10e-6)
+    assert not result.settled
+    assert result.time == pytest.approx(90e-6)
+
+
+def test_held_from_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        held_from(START_TIME, START_TIME.astype(float), 10e-6)
+    with pytest.raises(MeasurementError):
+        held_from(START_TIME, START_TIME[:-1] > 0, 10e-6)
+    with pytest.raises(MeasurementError):
+        held_from(START_TIME, START_TIME > 0, 200e-6)
+    with pytest.raises(MeasurementError):
+        held_from(START_TIME, [], 10e-6)

@@ -1,0 +1,47 @@
+"""Shared reading for the bench post scripts."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from anglerail.errors import MeasurementError  # noqa: E402
+from anglerail.spiceio import read_wrdata  # noqa: E402
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set; run this through signoff")
+    return Path(folder)
+
+
+def environment_number(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasurementError(f"{name} is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasurementError(f"{name} is {value!r}, not a number") from None
+
+
+def read_vectors(path, count):
+    """Scale and `count` vectors from a wrdata file of (scale, value) pairs."""
+    data = read_wrdata(path, ncols=2 * count)
+    scale = data[:, 0]
+    for n in range(1, count):
+        if (data[:, 2 * n] != scale).any():
+            raise MeasurementError(f"{path}: column {2 * n + 1} is not the shared scale")
+    return scale, [data[:, 2 * n + 1] for n in range(count)]
+
+
+def run(main):
+    """Run a post's main(), turning a measurement error into a clear exit."""
+    try:
+        main()
+    except MeasurementError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        sys.exit(1)

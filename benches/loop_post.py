@@ -1,0 +1,75 @@
+"""Loop-gain figures over the input levels, with each level's DC state checked."""
+
+import re
+
+import numpy as np
+
+from bench_io import run, run_dir
+from anglerail.errors import MeasurementError
+from anglerail.loopgain import unity_gain, worst_over_levels
+from anglerail.spiceio import read_complex_sweep
+
+IBIAS = 2e-6
+FLOATING = 1.5 * IBIAS
+_LEVEL = re.compile(r"^level (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+
+
+def level_lines(log):
+    rows = []
+    for line in log.splitlines():
+        if line.startswith("level "):
+            match = _LEVEL.match(line)
+            if not match:
+                raise MeasurementError(f"run.log: unreadable level line {line!r}")
+            try:
+                rows.append([int(match.group(1))] + [float(g) for g in match.groups()[1:]])
+            except ValueError:
+                raise MeasurementError(f"run.log: unreadable level line {line!r}") from None
+    if not rows:
+        raise MeasurementError("run.log has no level lines; the sweep did not run")
+    return rows
+
+
+def main():
+    folder = run_dir()
+    log = (folder / "run.log").read_text(errors="replace")
+    rows = level_lines(log)
+    transient_ops = log.count("Transient op started")
+
+    levels, ugf, pm, tails_n, tails_p = [], [], [], [], []
+    for index, level, out_dc, tail_n, tail_p, floating in rows:
+        # A DC point that did not come up like the power-up one is not measured.
+        if abs(out_dc - level) > 10e-3:
+            raise MeasurementError(
+                f"level {level:.3f} V: output at {out_dc:.4f} V, the follower is not following")
+        if abs(floating - FLOATING) > 0.2 * FLOATING:
+            raise MeasurementError(
+                f"level {level:.3f} V: floating current {floating * 1e6:.3f} uA, "
+                "not the powered-up state")
+        freq, gain = read_complex_sweep(folder / f"loop_{index}")
+        unity, margin = unity_gain(freq, gain)
+        levels.append(level)
+        ugf.append(unity)
+        pm.append(margin)
+        tails_n.append(tail_n)
+        tails_p.append(tail_p)
+
+    worst = worst_over_levels(levels, ugf, pm)
+    print(f"ugf_min_khz = {worst.ugf_min / 1e3:.4g}")
+    print(f"ugf_max_khz = {worst.ugf_max / 1e3:.4g}")
+    print(f"ugf_ratio = {worst.ratio:.4g}")
+    print(f"pm_min_deg = {worst.pm_min:.4g}")
+    print(f"ugf_min_level_v = {worst.ugf_min_level:.3g}")
+    print(f"ugf_max_level_v = {worst.ugf_max_level:.3g}")
+    print(f"pm_min_level_v = {worst.pm_min_level:.3g}")
+    tails = np.array(tails_n) + np.array(tails_p)
+    print(f"tail_sum_max_ua = {tails.max() * 1e6:.4g}")
+    print(f"tail_sum_min_ua = {tails.min() * 1e6:.4g}")
+    print(f"transient_ops = {transient_ops}")
+    print("level_v ugf_khz pm_deg tail_n_ua tail_p_ua")
+    for row in zip(levels, ugf, pm, tails_n, tails_p):
+        print("  {:.2f} {:.1f} {:.1f} {:.3f} {:.3f}".format(
+            row[0], row[1] / 1e3, row[2], row[3] * 1e6, row[4] * 1e6))
+
+
+run(main)
