@@ -1,6 +1,7 @@
 """Shared reading for the bench post scripts."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -26,6 +27,17 @@ def environment_number(name):
         return float(value)
     except ValueError:
         raise MeasurementError(f"{name} is {value!r}, not a number") from None
+
+
+def printed(log, name):
+    """A number that the deck echoed as `name = value`."""
+    match = re.search(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
+    if not match:
+        raise MeasurementError(f"run.log does not print {name}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise MeasurementError(f"run.log prints {name} = {match.group(1)!r}") from None
 
 
 def read_vectors(path, count):

@@ -34,7 +34,6 @@ def main():
     folder = run_dir()
     log = (folder / "run.log").read_text(errors="replace")
     rows = level_lines(log)
-    transient_ops = log.count("Transient op started")
 
     levels, ugf, pm, tails_n, tails_p = [], [], [], [], []
     for index, level, out_dc, tail_n, tail_p, floating in rows:
@@ -65,7 +64,6 @@ def main():
     tails = np.array(tails_n) + np.array(tails_p)
     print(f"tail_sum_max_ua = {tails.max() * 1e6:.4g}")
     print(f"tail_sum_min_ua = {tails.min() * 1e6:.4g}")
-    print(f"transient_ops = {transient_ops}")
     print("level_v ugf_khz pm_deg tail_n_ua tail_p_ua")
     for row in zip(levels, ugf, pm, tails_n, tails_p):
         print("  {:.2f} {:.1f} {:.1f} {:.3f} {:.3f}".format(

@@ -1,0 +1,29 @@
+* angle-rail output swing, sourcing 50 uA with the input at vdd, then sinking 50 uA at vss
+
+.csparam vdd_level={vdd}
+
+Vdd vdd 0 {vdd}
+Iib 0 ibias dc 2u
+Vtrim trim 0 0
+
+* input at each rail in turn, 10 ns edges
+Vin src 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
+Rin src inp 1k
+
+Xdut vdd 0 inp out out ibias trim trim trim trim trim trim angle_rail
+Cload out 0 20p
+
+* load drawn from out, then pushed into it
+Iload out 0 pwl(0 50u 50u 50u 50.01u -50u)
+
+.control
+save v(out)
+tran 20n 100u
+meas tran out_high avg v(out) from=45u to=50u
+meas tran out_low avg v(out) from=95u to=100u
+let headroom_high = (vdd_level - out_high) * 1e3
+let headroom_low = out_low * 1e3
+echo "headroom_high_mv = $&headroom_high"
+echo "headroom_low_mv = $&headroom_low"
+.endc
+.end

@@ -1,0 +1,35 @@
+"""Tester procedure on one mismatch sample: untrimmed and trimmed offset, step and range."""
+
+from functools import lru_cache
+
+from bench_io import run
+from dc_readings import read_error
+from anglerail.trim import search
+
+# trim5 set sinks from the side that lowers the output, as a positive error needs
+POLARITY = +1
+FULL_SCALE = 31
+
+
+@lru_cache(maxsize=None)
+def measure(code):
+    return read_error(code, f"code_{code:02d}")
+
+
+def main():
+    result = search(measure, POLARITY)
+    zero = measure(0)
+    spans = [abs(measure(sign << 5 | FULL_SCALE) - zero) for sign in (0, 1)]
+
+    print(f"offset_untrimmed_mv = {abs(result.untrimmed) * 1e3:.4g}")
+    print(f"offset_trimmed_mv = {abs(result.trimmed) * 1e3:.4g}")
+    print(f"trim_code = {result.code}")
+    print(f"in_range = {int(result.in_range)}")
+    print(f"readings = {result.readings}")
+    print(f"step_mv = {min(spans) / FULL_SCALE * 1e3:.4g}")
+    print(f"step_max_mv = {max(spans) / FULL_SCALE * 1e3:.4g}")
+    print(f"range_mv = {min(spans) * 1e3:.4g}")
+
+
+if __name__ == "__main__":
+    run(main)
