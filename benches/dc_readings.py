@@ -12,14 +12,16 @@ IBIAS = 2e-6
 FLOATING = 1.5 * IBIAS
 _READING = re.compile(r"^reading (\d+) (\S+) (\S+) (\S+)\s*$")
 
-# The DC point is the end of a 300 us transient from zero: the DAC's unit gates hold
-# about 8 pF and charge from 40 nA, so the default 10 us leaves the DAC dark.
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa
 set ng_nomodcheck
 set numdgt=10
-optran 0 0 0 1u 300u 0
 """
+
+# The DC point is the end of a 300 us transient from zero: the DAC's unit gates hold
+# about 8 pF and charge from 40 nA, so the default 10 us leaves the DAC dark. A start
+# that stops on 'timestep too small' is run once more with a tenth of the step.
+OPTRAN = ["optran 0 0 0 0.5u 300u 0", "optran 0 0 0 50n 300u 0"]
 
 CIRCUIT = """
 .param vin={{vdd/2}}
@@ -62,13 +64,14 @@ def _setting(name):
     return path
 
 
-def _spiceinit(folder):
+def _spiceinit(folder, optran):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     models = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
     missing = [name for name in models if not (osdi / f"{name}.osdi").is_file()]
     if missing:
         raise MeasurementError(f"{osdi} lacks {', '.join(missing)}.osdi")
     lines = SPICEINIT + "".join(f"osdi {osdi / name}.osdi\n" for name in models)
+    lines += optran + "\n"
     (folder / ".spiceinit").write_text(lines)
 
 
@@ -78,7 +81,6 @@ def read_error(code, name, temp=None):
     header = _setting("SIGNOFF_HEADER")
     netlist = _setting("SIGNOFF_NETLIST")
     environment_number("SIGNOFF_VDD")
-    _spiceinit(folder)
 
     bits = {f"b{bit}": code >> bit & 1 for bit in range(6)}
     deck = [f"* angle-rail trim reading, {name}", f".include {header}"]
@@ -91,10 +93,14 @@ def read_error(code, name, temp=None):
         "\n".join(deck) + CIRCUIT.format(readings=READING.format(code=code), **bits))
 
     log_path = folder / f"{name}.log"
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
+    for optran in OPTRAN:
+        _spiceinit(folder, optran)
+        with open(log_path, "w") as log:
+            done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                                  stdout=log, stderr=subprocess.STDOUT)
+        text = log_path.read_text(errors="replace")
+        if "Transient op failed, timestep too small" not in text:
+            break
     if done.returncode != 0:
         raise MeasurementError(f"ngspice exited with {done.returncode}; see {log_path}")
     for line in text.splitlines():

@@ -25,7 +25,7 @@ let index = 0
 while level < vdd_level - 0.1 + 1e-6
   alterparam level = $&level
   reset
-  ac dec 40 1k 100meg
+  ac dec 40 0.01 100meg
   let out_dc = @n.xdut.xoutput.xm26.nsg13_hv_nmos[vds]
   let tail_n = @n.xdut.xinput.xm3b.nsg13_hv_nmos[ids] + @n.xdut.xinput.xm4b.nsg13_hv_nmos[ids]
   let tail_p = @n.xdut.xinput.xm1.nsg13_hv_pmos[ids] + @n.xdut.xinput.xm2.nsg13_hv_pmos[ids]

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from bench_io import run, run_dir
+from bench_io import environment_number, run, run_dir
 from anglerail.errors import MeasurementError
 from anglerail.loopgain import unity_gain, worst_over_levels
 from anglerail.spiceio import read_complex_sweep
@@ -35,7 +35,7 @@ def main():
     log = (folder / "run.log").read_text(errors="replace")
     rows = level_lines(log)
 
-    levels, ugf, pm, tails_n, tails_p = [], [], [], [], []
+    levels, ugf, pm, tails_n, tails_p, dc_gain = [], [], [], [], [], []
     for index, level, out_dc, tail_n, tail_p, floating in rows:
         # A DC point that did not come up like the power-up one is not measured.
         if abs(out_dc - level) > 10e-3:
@@ -47,11 +47,20 @@ def main():
                 "not the powered-up state")
         freq, gain = read_complex_sweep(folder / f"loop_{index}")
         unity, margin = unity_gain(freq, gain)
+        dc_gain.append(abs(gain[0]))
         levels.append(level)
         ugf.append(unity)
         pm.append(margin)
         tails_n.append(tail_n)
         tails_p.append(tail_p)
+
+    # Both current switches held on at mid-supply would show as tails far from It.
+    mid = int(np.argmin(np.abs(np.array(levels) - environment_number("SIGNOFF_VDD") / 2)))
+    for name, tail in (("N", tails_n[mid]), ("P", tails_p[mid])):
+        if abs(tail - IBIAS) > 0.1 * IBIAS:
+            raise MeasurementError(
+                f"{name} tail carries {tail * 1e6:.3f} uA at {levels[mid]:.2f} V, not It; "
+                "the current switches are not in their normal state")
 
     worst = worst_over_levels(levels, ugf, pm)
     print(f"ugf_min_khz = {worst.ugf_min / 1e3:.4g}")
@@ -61,6 +70,7 @@ def main():
     print(f"ugf_min_level_v = {worst.ugf_min_level:.3g}")
     print(f"ugf_max_level_v = {worst.ugf_max_level:.3g}")
     print(f"pm_min_level_v = {worst.pm_min_level:.3g}")
+    print(f"dc_gain_min_db = {20 * np.log10(min(dc_gain)):.4g}")
     tails = np.array(tails_n) + np.array(tails_p)
     print(f"tail_sum_max_ua = {tails.max() * 1e6:.4g}")
     print(f"tail_sum_min_ua = {tails.min() * 1e6:.4g}")
