@@ -53,20 +53,26 @@ def unity_gain(freq, T):
     if magnitude[k] == 0:
         raise MeasurementError(f"loop gain is zero at {freq[k]:.4g} Hz")
 
-    # A follower has T near positive real at low frequency; a phase near 180 there
-    # means T was formed with the wrong sign, and the margin would be meaningless.
-    phase = np.degrees(np.unwrap(np.angle(T)))
-    if abs(phase[0]) > 90:
-        raise MeasurementError(
-            f"loop gain phase at the lowest frequency is {phase[0]:.1f} deg, expected "
-            "near 0 (T = -v(out)/v(inm))")
-
     # interpolate in log f
     log_magnitude = np.log(magnitude[k - 1:k + 1])
     log_freq = np.log(freq[k - 1:k + 1])
     fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
     ugf = np.exp(log_freq[0] + fraction * (log_freq[1] - log_freq[0]))
-    pm = 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    phase = np.degrees(np.unwrap(np.angle(T)))
+    phase_ugf = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+
+    # A decade below the UGF the loop integrates, so T lags by about 90 degrees. A lead
+    # there means T was formed with the wrong sign. The low-frequency phase can't tell,
+    # because an open-loop pole in the right half plane also starts T at -180 degrees.
+    decade_below = np.interp(np.log(max(ugf / 10, freq[0])), np.log(freq), phase)
+    lag = float(np.angle(np.exp(1j * np.radians(decade_below)), deg=True))
+    if not -180 < lag < 0:
+        raise MeasurementError(
+            f"loop gain phase a decade below the UGF is {lag:.1f} deg, expected a lag "
+            "between 0 and -180 (T = -v(out)/v(inm))")
+
+    # margin from -180, whichever turn the unwrapped phase is on
+    pm = np.mod(phase_ugf, 360) - 180
     return float(ugf), float(pm)
 
 

@@ -57,6 +57,33 @@ def test_three_pole_unstable_phase_past_180():
     assert check(1e4, [100.0, 300e3, 500e3]) < 0
 
 
+def right_half_plane(a0, rhp_hz, poles_hz, freq=FREQ):
+    """-a0/(1 - s/p) times left-half-plane poles: negative DC gain, stable when closed."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    return -poles(a0, poles_hz, freq) / (1 - s / (2 * np.pi * rhp_hz))
+
+
+def test_right_half_plane_pole():
+    a0, rhp, p2 = 2.5e5, 4.0, 3e6
+    log_ugf = brentq(
+        lambda x: np.log(abs(right_half_plane(a0, rhp, [p2], [10.0 ** x])[0])), 2, 9,
+        xtol=1e-12)
+    ugf_exact = 10.0 ** log_ugf
+    # angle of -1/(1 - jx) is 180 + atan(x), one turn above the -90 it tends to
+    pm_exact = np.degrees(np.arctan(ugf_exact / rhp)) - np.degrees(np.arctan(ugf_exact / p2))
+    freq = np.logspace(-2, 9, 11 * 20 + 1)
+    ugf, pm = unity_gain(freq, right_half_plane(a0, rhp, [p2], freq))
+    assert ugf == pytest.approx(ugf_exact, rel=0.005)
+    assert pm == pytest.approx(pm_exact, abs=0.3)
+    assert 55 < pm < 75
+
+
+def test_right_half_plane_pole_with_wrong_sign():
+    freq = np.logspace(-2, 9, 11 * 20 + 1)
+    with pytest.raises(MeasurementError, match="phase"):
+        unity_gain(freq, -right_half_plane(2.5e5, 4.0, [3e6], freq))
+
+
 def test_loop_gain_from_series_injection():
     gain = poles(1e4, [100.0, 3e6])
     v_inm = 1 / (1 + gain)
