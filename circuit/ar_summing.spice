@@ -22,18 +22,25 @@ XM28 fa vfn fb vss sg13_hv_nmos w=2u l=1u
 
 * floating class-AB control M19 M20, 1.5 uA each
 XM20 gn vcp gp vdd sg13_hv_pmos w=4u l=1u
-XM19 gp vcn gn vss sg13_hv_nmos w=2u l=1u
+XM19 x19 vcn gn vss sg13_hv_nmos w=2u l=1u
+* M19 alone would stand the whole 2.4 V from gp to gn at 3.6 V. Its impact-ionization
+* current then follows the gp-gn common mode faster than the cascodes' output
+* conductance, and the DC loop gain turns negative at the fast corners. The cascode
+* keeps M19 near 0.7 V.
+XM19C gp vcc x19 vss sg13_hv_nmos w=2u l=1u
 
 * stack M21 M22 for M20
-* M21 is 3 of the 28 output fingers at the same current density.
-XM21 s21 s21 vdd vdd sg13_hv_pmos w=12u l=0.5u ng=3
+* M21 is four of the output's 28 fingers. M20 runs below the stack's 1.5 uA, which
+* puts M25 at 14 uA rather than 10.5 uA.
+XM21 s21 s21 vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
 XM22 vcp vcp s21 vdd sg13_hv_pmos w=4u l=1u
 XMS1 vcp ibias vss vss sg13_hv_nmos w=6u l=4u
 
 * stack M23 M24 for M19
-XM23 s23 s23 vss vss sg13_hv_nmos w=4.5u l=0.5u ng=3
+XM23 s23 s23 vss vss sg13_hv_nmos w=6u l=0.5u ng=4
 XM24 vcn vcn s23 vss sg13_hv_nmos w=2u l=1u
-XMS2 vcn bp_tail vdd vdd sg13_hv_pmos w=24u l=4u ng=3
+XM24C vcc vcc vcn vss sg13_hv_nmos w=2u l=1u
+XMS2 vcc bp_tail vdd vdd sg13_hv_pmos w=24u l=4u ng=3
 
 * floating-source stacks, built like the class-AB stacks
 * MF1 and MF3 copy M11 and M15 at their quiescent density of 4 uA, scaled to 1.5 uA.
