@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/angle_rail.toml
 BENCHES := supply follow settle swing startup loop
 
-.PHONY: all typical check test signoff pending plots clean
+.PHONY: all typical check test signoff pending clean
 
 all: typical
 
@@ -14,9 +14,6 @@ typical:
 	@for bench in $(BENCHES); do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
-
-plots:
-	$(PYTHON) doc/plots.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,6 @@
 """Shared reading for the bench post scripts."""
 
+import math
 import os
 import re
 import sys
@@ -35,9 +36,12 @@ def printed(log, name):
     if not match:
         raise MeasurementError(f"run.log does not print {name}")
     try:
-        return float(match.group(1))
+        value = float(match.group(1))
     except ValueError:
         raise MeasurementError(f"run.log prints {name} = {match.group(1)!r}") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"run.log prints {name} = {match.group(1)}")
+    return value
 
 
 def read_vectors(path, count):

@@ -1,5 +1,6 @@
 """Output error of the follower at mid-supply for a trim code, read as a DC point."""
 
+import math
 import os
 import re
 import subprocess
@@ -117,6 +118,8 @@ def read_error(code, name, temp=None):
         error, floating = float(match.group(2)), float(match.group(3))
     except ValueError:
         raise MeasurementError(f"{log_path}: unreadable line {lines[0]!r}") from None
+    if not (math.isfinite(error) and math.isfinite(floating)):
+        raise MeasurementError(f"{log_path}: non-finite reading {lines[0]!r}")
     if abs(floating - FLOATING) > 0.2 * FLOATING:
         raise MeasurementError(
             f"{log_path}: code {code} came up with {floating * 1e6:.3f} uA of floating "

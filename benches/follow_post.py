@@ -33,4 +33,5 @@ def main():
         print(f"  {level:.2f} {e_up * 1e3:.3f} {e_down * 1e3:.3f}")
 
 
-run(main)
+if __name__ == "__main__":
+    run(main)

@@ -27,4 +27,5 @@ def main():
     print(f"offset_high_mv = {errors[-1] * 1e3:.4g}")
 
 
-run(main)
+if __name__ == "__main__":
+    run(main)

@@ -22,9 +22,12 @@ def level_lines(log):
             if not match:
                 raise MeasurementError(f"run.log: unreadable level line {line!r}")
             try:
-                rows.append([int(match.group(1))] + [float(g) for g in match.groups()[1:]])
+                values = [float(g) for g in match.groups()[1:]]
             except ValueError:
                 raise MeasurementError(f"run.log: unreadable level line {line!r}") from None
+            if not np.isfinite(values).all():
+                raise MeasurementError(f"run.log: level line {line!r} holds a non-finite value")
+            rows.append([int(match.group(1))] + values)
     if not rows:
         raise MeasurementError("run.log has no level lines; the sweep did not run")
     return rows
@@ -83,4 +86,5 @@ def main():
             row[0], row[1] / 1e3, row[2], row[3] * 1e6, row[4] * 1e6))
 
 
-run(main)
+if __name__ == "__main__":
+    run(main)

@@ -31,4 +31,5 @@ def main():
     print(f"slew_fall_v_per_us = {fall_slew * 1e-6:.4g}")
 
 
-run(main)
+if __name__ == "__main__":
+    run(main)

@@ -35,4 +35,5 @@ def main():
     print(f"final_tail_p_ua = {tail_p[-1] * 1e6:.4g}")
 
 
-run(main)
+if __name__ == "__main__":
+    run(main)

@@ -38,6 +38,24 @@ Trim codes that changed nothing
   the trim bits after bit 0 were never set. Each reading now writes its code into its own
   deck.
 
+Negative DC loop gain at the fast corners
+  At ff_cold and ff_hot the loop gain at 10 mHz was negative, near 108 dB in magnitude,
+  at most input levels. That is an open-loop pole in the right half plane near 4 Hz,
+  although every transient bench settled. M19 stood the whole 2.4 V between gp and gn, and its impact-ionization current
+  (1.3 nA at ff_cold, against 0.2 nA at tt) follows its channel current. When the gp-gn
+  common mode rises, M19's channel current and its avalanche current fall, so less current
+  leaves gp. That negative conductance, about 20 nS, outweighed the cascodes' output
+  conductance, which is below 1 nS. M19 now has a cascode M19C whose gate sits one diode
+  above vcn, so M19 sees about 0.7 V. The loop bench prints the number of levels with a
+  negative DC loop gain, and the UGF measurement no longer relies on the phase at the
+  lowest frequency to check the sign of T.
+
+Output quiescent current 20 uA instead of 14 uA
+  The class-AB stacks were scaled from the output devices by width alone, but M20 runs
+  at 1.2 uA against the stack's 1.5 uA, so M25 and M26 carried 20.5 uA and the supply
+  current was 47 uA. M21 and M23 are now four fingers of the output devices' 28, which
+  gives 14 uA at tt.
+
 Loop gain sweep starting above the dominant pole
   At ff_cold the DC gain is so high that the dominant pole sits below 1 kHz, and the phase
   at the first point of a sweep from 1 kHz was already -90 degrees, so the measurement
