@@ -3,7 +3,7 @@
 .subckt ar_input vdd vss inp inm nd1 nd2 pd1 pd2 ibias bp_tail vref_hi vref_lo
 
 * NMOS pair M3 M4
-* Two 5/8 devices in series give 80 um2 at W/L 0.31, inversion coefficient near 10 at 1 uA.
+* Two 5/8 devices in series give 80 um2 at W/L 0.31, gm/Id near 9 at 1 uA and tt.
 XM3A nd2 inp m3x vss sg13_hv_nmos w=5u l=8u
 XM3B m3x inp tn vss sg13_hv_nmos w=5u l=8u
 XM4A nd1 inm m4x vss sg13_hv_nmos w=5u l=8u
