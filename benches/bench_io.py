@@ -9,7 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from anglerail.errors import MeasurementError  # noqa: E402
+from anglerail.offset import offset  # noqa: E402
 from anglerail.spiceio import read_wrdata  # noqa: E402
 
 
@@ -52,6 +55,20 @@ def read_vectors(path, count):
         if (data[:, 2 * n] != scale).any():
             raise MeasurementError(f"{path}: column {2 * n + 1} is not the shared scale")
     return scale, [data[:, 2 * n + 1] for n in range(count)]
+
+
+def stair_errors(folder, name):
+    """Input level and follower error 50 ns before the end of every stair."""
+    log = (folder / "run.log").read_text(errors="replace")
+    count = int(printed(log, "steps"))
+    dwell = printed(log, "dwell_s")
+    t, (v_in, v_out) = read_vectors(folder / name, 2)
+    if t[-1] < count * dwell * (1 - 1e-6):
+        raise MeasurementError(f"record ends at {t[-1]:.6g} s, before the last stair")
+
+    ends = (np.arange(count) + 1) * dwell - 50e-9
+    levels = np.interp(ends, t, v_in)
+    return levels, offset(np.interp(ends, t, v_out), levels)
 
 
 def run(main):

@@ -1,26 +1,12 @@
 """Follower error at the end of every stair, on the way up and on the way down."""
 
-import numpy as np
-
-from bench_io import printed, read_vectors, run, run_dir
-from anglerail.errors import MeasurementError
-from anglerail.offset import offset, worst_magnitude
+from bench_io import run, run_dir, stair_errors
+from anglerail.offset import worst_magnitude
 
 
 def main():
-    folder = run_dir()
-    log = (folder / "run.log").read_text(errors="replace")
-    count = int(printed(log, "steps"))
-    dwell = printed(log, "dwell_s")
-    t, (v_in, v_out) = read_vectors(folder / "follow", 2)
-    if t[-1] < count * dwell * (1 - 1e-6):
-        raise MeasurementError(f"record ends at {t[-1]:.6g} s, before the last stair")
-
-    # read 50 ns before each edge
-    ends = (np.arange(count) + 1) * dwell - 50e-9
-    levels = np.interp(ends, t, v_in)
-    errors = offset(np.interp(ends, t, v_out), levels)
-    top = count // 2
+    levels, errors = stair_errors(run_dir(), "follow")
+    top = len(errors) // 2
     up, down = errors[:top + 1], errors[top:]
 
     print(f"error_max_mv = {worst_magnitude(errors) * 1e3:.4g}")
