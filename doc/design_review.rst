@@ -98,5 +98,6 @@ covered once those exist, and stand in ``signoff/pending`` until then.
      - The startup bench now also requires both tails within 10 % of It. The loop bench
        takes each DC point from a transient from zero, like a power-up, and fails when the
        tails at mid-supply are not It. With the tracking references the latch was not seen:
-       at ss_cold both pairs conduct only from 1.35 V to 1.6 V.
+       the loop bench at ss_cold (signoff sim, 2026-12-25) shows both pairs conducting
+       only from 1.35 V to 1.6 V, and both start-up ramps end with the tails at It.
      - startup bench, both ramps, every corner; loop bench at every corner.
