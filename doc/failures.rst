@@ -41,8 +41,9 @@ Trim codes that changed nothing
 Negative DC loop gain at the fast corners
   At ff_cold and ff_hot the loop gain at 10 mHz was negative, near 108 dB in magnitude,
   at most input levels. That is an open-loop pole in the right half plane near 4 Hz,
-  although every transient bench settled. M19 stood the whole 2.4 V between gp and gn, and its impact-ionization current
-  (1.3 nA at ff_cold, against 0.2 nA at tt) follows its channel current. When the gp-gn
+  although every transient bench settled. M19 stood the whole 2.4 V between gp and gn,
+  and its impact-ionization current follows its channel current. At the loop bench's DC
+  point for a 1.65 V input it was 1.3 nA at ff_cold and 0.2 nA at tt. When the gp-gn
   common mode rises, M19's channel current and its avalanche current fall, so less current
   leaves gp. That negative conductance, about 20 nS, outweighed the cascodes' output
   conductance, which is below 1 nS. M19 now has a cascode M19C whose gate sits one diode
