@@ -45,16 +45,16 @@ Negative DC loop gain at the fast corners
   and its impact-ionization current follows its channel current. At the loop bench's DC
   point for a 1.65 V input it was 1.3 nA at ff_cold and 0.2 nA at tt. When the gp-gn
   common mode rises, M19's channel current and its avalanche current fall, so less current
-  leaves gp. That negative conductance, about 20 nS, outweighed the cascodes' output
-  conductance, which is below 1 nS. M19 now has a cascode M19C whose gate sits one diode
+  leaves gp. The operating-point figures put that negative conductance near 20 nS,
+  against well under 1 nS of cascode output conductance. M19 now has a cascode M19C whose gate sits one diode
   above vcn, so M19 sees about 0.7 V. The loop bench prints the number of levels with a
   negative DC loop gain, and the UGF measurement no longer relies on the phase at the
   lowest frequency to check the sign of T.
 
 Output quiescent current 20 uA instead of 14 uA
   The class-AB stacks were scaled from the output devices by width alone, but M20 runs
-  at 1.2 uA against the stack's 1.5 uA, so M25 and M26 carried 20.5 uA and the supply
-  current was 47 uA. M21 and M23 are now four fingers of the output devices' 28, which
+  at 1.2 uA against the stack's 1.5 uA, so M25 and M26 carried 20.5 uA at tt, and the
+  supply bench read 45 uA before the trim DAC was even added. M21 and M23 are now four fingers of the output devices' 28, which
   gives 14 uA at tt.
 
 Loop gain sweep starting above the dominant pole
