@@ -7,6 +7,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# bench bias: the tails copy ibias 1:1, the floating source carries 1.5 ibias
+IBIAS = 2e-6
+TAIL = IBIAS
+FLOATING = 1.5 * IBIAS
 sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402

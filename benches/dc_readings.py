@@ -6,11 +6,9 @@ import re
 import subprocess
 from pathlib import Path
 
-from bench_io import environment_number
+from bench_io import FLOATING, environment_number
 from anglerail.errors import MeasurementError
 
-IBIAS = 2e-6
-FLOATING = 1.5 * IBIAS
 _READING = re.compile(r"^reading (\d+) (\S+) (\S+) (\S+)\s*$")
 
 SPICEINIT = """set num_threads=1
@@ -44,14 +42,12 @@ Xdut vdd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 angle_rail
 Cload out 0 20p
 
 .control
-{readings}.endc
-.end
-"""
-
-READING = """op
+op
 let error = v(out) - v(src)
 let floating = @n.xdut.xsumming.xm27.nsg13_hv_pmos[ids] + @n.xdut.xsumming.xm28.nsg13_hv_nmos[ids]
 echo "reading {code} $&error $&floating $&v(out)"
+.endc
+.end
 """
 
 
@@ -91,7 +87,7 @@ def read_error(code, name, temp=None):
     deck.append(f".include {netlist}")
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(
-        "\n".join(deck) + CIRCUIT.format(readings=READING.format(code=code), **bits))
+        "\n".join(deck) + CIRCUIT.format(code=code, **bits))
 
     log_path = folder / f"{name}.log"
     for optran in OPTRAN:

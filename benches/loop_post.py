@@ -4,13 +4,11 @@ import re
 
 import numpy as np
 
-from bench_io import environment_number, run, run_dir
+from bench_io import FLOATING, IBIAS, environment_number, run, run_dir
 from anglerail.errors import MeasurementError
 from anglerail.loopgain import unity_gain, worst_over_levels
 from anglerail.spiceio import read_complex_sweep
 
-IBIAS = 2e-6
-FLOATING = 1.5 * IBIAS
 _LEVEL = re.compile(r"^level (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
 
 

@@ -2,12 +2,8 @@
 
 import numpy as np
 
-from bench_io import environment_number, read_vectors, run, run_dir
+from bench_io import FLOATING, TAIL, environment_number, read_vectors, run, run_dir
 from anglerail.settling import held_from
-
-IBIAS = 2e-6
-TAIL = IBIAS
-FLOATING = 1.5 * IBIAS
 
 
 def main():
