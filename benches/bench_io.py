@@ -8,10 +8,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# bench bias: the tails copy ibias 1:1, the floating source carries 1.5 ibias
-IBIAS = 2e-6
-TAIL = IBIAS
-FLOATING = 1.5 * IBIAS
 sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
@@ -74,6 +70,76 @@ def stair_errors(folder, name):
     ends = (np.arange(count) + 1) * dwell - 50e-9
     levels = np.interp(ends, t, v_in)
     return levels, offset(np.interp(ends, t, v_out), levels)
+
+
+# Running state from node voltages, so that the same reading serves the schematic and the
+# extraction. The floating source's gates sit within a few mV of their replica stacks sf1
+# and sf3 when it runs, and tens of mV off when it is dark or starved. The start-up device
+# is off 0.3 V below its source.
+STATE_NODES = ("ibias", "bp_tail", "fa", "sf1", "fb", "sf3", "su", "swl", "swh")
+REPLICA_WINDOW = 15e-3
+STARTUP_OFF = 0.3
+BOLTZMANN_PER_CHARGE = 8.617333e-5
+
+
+def switch_margin(temp):
+    """How far a switch mirror gate must sit inside its bias diode, in volts.
+
+    The bias diodes run near an inversion coefficient of 5. Eight thermal voltages
+    below one, with a slope factor of 1.5, a switch carries under a fifteenth of the
+    diode's current, so neither tail is more than 10% from It even through the 1:3
+    mirror.
+    """
+    return 8 * BOLTZMANN_PER_CHARGE * (temp + 273.15)
+
+
+def tails_at_it(v, temp):
+    margin = switch_margin(temp)
+    return {
+        "N tail": v["swh"] <= v["ibias"] - margin,
+        "P tail": v["swl"] >= v["bp_tail"] + margin,
+    }
+
+
+def running_state(v, temp):
+    """Each part of the running state as a boolean (or boolean array) from node voltages."""
+    state = {
+        "floating source, top": np.abs(v["fa"] - v["sf1"]) <= REPLICA_WINDOW,
+        "floating source, bottom": np.abs(v["fb"] - v["sf3"]) <= REPLICA_WINDOW,
+        "start-up branch": v["su"] <= v["fb"] - STARTUP_OFF,
+    }
+    state.update(tails_at_it(v, temp))
+    return state
+
+
+def state_line(log, tag, names):
+    """Node voltages echoed as `tag v1 v2 ...` (ngspice may quote the line), once."""
+    rows = []
+    for line in log.splitlines():
+        line = line.strip().strip('"')
+        if line.split(" ", 1)[0] != tag:
+            continue
+        words = line.split()[1:]
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasurementError(f"unreadable {tag} line {line!r}") from None
+        if len(values) != len(names) or not np.isfinite(values).all():
+            raise MeasurementError(
+                f"{tag} line {line!r}: expected {len(names)} finite values")
+        rows.append(dict(zip(names, values)))
+    if len(rows) != 1:
+        raise MeasurementError(f"{len(rows)} {tag} lines in the log, expected 1")
+    return rows[0]
+
+
+def check_running(v, temp, where):
+    """Raise unless every part of the running state holds (scalar readings)."""
+    failed = [name for name, held in running_state(v, temp).items() if not held]
+    if failed:
+        readings = ", ".join(f"{name} {v[name]:.4f}" for name in STATE_NODES)
+        raise MeasurementError(
+            f"{where}: not in the running state ({', '.join(failed)}); nodes {readings} V")
 
 
 def run(main):

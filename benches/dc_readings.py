@@ -1,15 +1,17 @@
 """Output error of the follower at mid-supply for a trim code, read as a DC point."""
 
-import math
 import os
 import re
 import subprocess
 from pathlib import Path
 
-from bench_io import FLOATING, environment_number
+from bench_io import STATE_NODES, check_running, environment_number, state_line
 from anglerail.errors import MeasurementError
 
-_READING = re.compile(r"^reading (\d+) (\S+) (\S+) (\S+)\s*$")
+# where each state node lives: top-level nets, or a block's inner net
+NODE_BLOCKS = {"ibias": None, "bp_tail": None, "fa": "xsumming", "sf1": "xsumming",
+               "fb": "xsumming", "sf3": "xsumming", "su": "xsumming", "swl": "xinput",
+               "swh": "xinput"}
 
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa
@@ -17,9 +19,9 @@ set ng_nomodcheck
 set numdgt=10
 """
 
-# The DC point is the end of a 300 us transient from zero: the DAC's unit gates hold
-# about 8 pF and charge from 40 nA, so the default 10 us leaves the DAC dark. A start
-# that stops on 'timestep too small' is run once more with a tenth of the step.
+# The DC point is the end of a 300 us transient from zero, long past the trim DAC's
+# power-up. A start that stops on 'timestep too small' is run once more with a tenth
+# of the step.
 OPTRAN = ["optran 0 0 0 0.5u 300u 0", "optran 0 0 0 50n 300u 0"]
 
 CIRCUIT = """
@@ -44,11 +46,35 @@ Cload out 0 20p
 .control
 op
 let error = v(out) - v(src)
-let floating = @n.xdut.xsumming.xm27.nsg13_hv_pmos[ids] + @n.xdut.xsumming.xm28.nsg13_hv_nmos[ids]
-echo "reading {code} $&error $&floating $&v(out)"
+echo "reading {code} $&error"
+{state}
 .endc
 .end
 """
+
+
+def probe(netlist, node):
+    """The deck's name of a state node: hierarchical on a schematic, flat on an extraction.
+
+    signoff renames probes in plain decks only, so a deck that we write must use the
+    extraction's flattened names (xsumming_fa) itself.
+    """
+    if not re.search(r"^\s*\.subckt\s+angle_rail\b", netlist, re.IGNORECASE | re.MULTILINE):
+        raise MeasurementError("the netlist defines no subcircuit angle_rail")
+    hierarchical = re.search(r"^\s*\.subckt\s+ar_summing\b", netlist,
+                             re.IGNORECASE | re.MULTILINE)
+    block = NODE_BLOCKS[node]
+    if block is None:
+        return f"xdut.{node}" if node != "ibias" else node
+    return f"xdut.{block}.{node}" if hierarchical else f"xdut.{block}_{node}"
+
+
+def state_lines(netlist):
+    lines = [f"let state = vector({len(STATE_NODES)})"]
+    for index, node in enumerate(STATE_NODES):
+        lines.append(f"let state[{index}] = v({probe(netlist, node)})")
+    lines.append('echo "state $&state"')
+    return "\n".join(lines)
 
 
 def _setting(name):
@@ -86,8 +112,8 @@ def read_error(code, name, temp=None):
         deck.append(f".temp {temp}")
     deck.append(f".include {netlist}")
     deck_path = folder / f"{name}.sp"
-    deck_path.write_text(
-        "\n".join(deck) + CIRCUIT.format(code=code, **bits))
+    deck_path.write_text("\n".join(deck) + CIRCUIT.format(
+        code=code, state=state_lines(netlist.read_text(errors="replace")), **bits))
 
     log_path = folder / f"{name}.log"
     for optran in OPTRAN:
@@ -103,21 +129,14 @@ def read_error(code, name, temp=None):
     for line in text.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and not line.startswith("reading "):
             raise MeasurementError(f"{log_path}: {line.strip()}")
-
-    lines = [line for line in text.splitlines() if line.startswith("reading ")]
-    if len(lines) != 1:
-        raise MeasurementError(f"{log_path}: {len(lines)} reading lines, expected 1")
-    match = _READING.match(lines[0])
-    if not match or int(match.group(1)) != code:
-        raise MeasurementError(f"{log_path}: unreadable line {lines[0]!r}")
     try:
-        error, floating = float(match.group(2)), float(match.group(3))
-    except ValueError:
-        raise MeasurementError(f"{log_path}: unreadable line {lines[0]!r}") from None
-    if not (math.isfinite(error) and math.isfinite(floating)):
-        raise MeasurementError(f"{log_path}: non-finite reading {lines[0]!r}")
-    if abs(floating - FLOATING) > 0.2 * FLOATING:
+        reading = state_line(text, "reading", ("code", "error"))
+        check_running(state_line(text, "state", STATE_NODES),
+                      environment_number("SIGNOFF_TEMP") if temp is None else temp,
+                      f"code {code}")
+    except MeasurementError as exc:
+        raise MeasurementError(f"{log_path}: {exc}") from None
+    if int(reading["code"]) != code:
         raise MeasurementError(
-            f"{log_path}: code {code} came up with {floating * 1e6:.3f} uA of floating "
-            "current, not the powered-up state")
-    return error
+            f"{log_path}: reading is for code {reading['code']:.0f}, not {code}")
+    return reading["error"]

@@ -25,12 +25,20 @@ let index = 0
 while level < vdd_level - 0.1 + 1e-6
   alterparam level = $&level
   reset
+  op
+  let state = vector(10)
+  let state[0] = v(out)
+  let state[1] = v(ibias)
+  let state[2] = v(xdut.bp_tail)
+  let state[3] = v(xdut.xsumming.fa)
+  let state[4] = v(xdut.xsumming.sf1)
+  let state[5] = v(xdut.xsumming.fb)
+  let state[6] = v(xdut.xsumming.sf3)
+  let state[7] = v(xdut.xsumming.su)
+  let state[8] = v(xdut.xinput.swl)
+  let state[9] = v(xdut.xinput.swh)
+  echo "level $&index $&level $&state"
   ac dec 40 0.01 100meg
-  let out_dc = @n.xdut.xoutput.xm26.nsg13_hv_nmos[vds]
-  let tail_n = @n.xdut.xinput.xm3b.nsg13_hv_nmos[ids] + @n.xdut.xinput.xm4b.nsg13_hv_nmos[ids]
-  let tail_p = @n.xdut.xinput.xm1.nsg13_hv_pmos[ids] + @n.xdut.xinput.xm2.nsg13_hv_pmos[ids]
-  let floating = @n.xdut.xsumming.xm27.nsg13_hv_pmos[ids] + @n.xdut.xsumming.xm28.nsg13_hv_nmos[ids]
-  echo "level $&index $&level $&out_dc $&tail_n $&tail_p $&floating"
   let gain = -v(out)/v(inm)
   wrdata loop_$&index gain
   let level = level + 0.05

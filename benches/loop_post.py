@@ -4,28 +4,33 @@ import re
 
 import numpy as np
 
-from bench_io import FLOATING, IBIAS, environment_number, run, run_dir
+from bench_io import STATE_NODES, check_running, environment_number, run, run_dir
 from anglerail.errors import MeasurementError
 from anglerail.loopgain import unity_gain, worst_over_levels
 from anglerail.spiceio import read_complex_sweep
 
-_LEVEL = re.compile(r"^level (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$")
+LEVEL_NODES = ("out",) + STATE_NODES
+_LEVEL = re.compile(r"^level (\d+) (\S+)((?: \S+){%d})\s*$" % len(LEVEL_NODES))
 
 
 def level_lines(log):
+    """Index, level and the node voltages of every `level` line in the log."""
     rows = []
     for line in log.splitlines():
+        # ngspice quotes an echo that holds a vector
+        line = line.strip().strip('"')
         if line.startswith("level "):
             match = _LEVEL.match(line)
             if not match:
                 raise MeasurementError(f"run.log: unreadable level line {line!r}")
             try:
-                values = [float(g) for g in match.groups()[1:]]
+                level = float(match.group(2))
+                values = [float(g) for g in match.group(3).split()]
             except ValueError:
                 raise MeasurementError(f"run.log: unreadable level line {line!r}") from None
-            if not np.isfinite(values).all():
+            if not np.isfinite([level] + values).all():
                 raise MeasurementError(f"run.log: level line {line!r} holds a non-finite value")
-            rows.append([int(match.group(1))] + values)
+            rows.append((int(match.group(1)), level, dict(zip(LEVEL_NODES, values))))
     if not rows:
         raise MeasurementError("run.log has no level lines; the sweep did not run")
     return rows
@@ -35,33 +40,26 @@ def main():
     folder = run_dir()
     log = (folder / "run.log").read_text(errors="replace")
     rows = level_lines(log)
+    vdd = environment_number("SIGNOFF_VDD")
 
-    levels, ugf, pm, tails_n, tails_p, dc_gain = [], [], [], [], [], []
-    for index, level, out_dc, tail_n, tail_p, floating in rows:
+    levels, ugf, pm, dc_gain, states = [], [], [], [], []
+    for index, level, v in rows:
         # A DC point that did not come up like the power-up one is not measured.
-        if abs(out_dc - level) > 10e-3:
+        if abs(v["out"] - level) > 10e-3:
             raise MeasurementError(
-                f"level {level:.3f} V: output at {out_dc:.4f} V, the follower is not following")
-        if abs(floating - FLOATING) > 0.2 * FLOATING:
-            raise MeasurementError(
-                f"level {level:.3f} V: floating current {floating * 1e6:.3f} uA, "
-                "not the powered-up state")
+                f"level {level:.3f} V: output at {v['out']:.4f} V, the follower is not following")
         freq, gain = read_complex_sweep(folder / f"loop_{index}")
         unity, margin = unity_gain(freq, gain)
         dc_gain.append(gain[0])
         levels.append(level)
         ugf.append(unity)
         pm.append(margin)
-        tails_n.append(tail_n)
-        tails_p.append(tail_p)
+        states.append(v)
 
-    # Both current switches held on at mid-supply would show as tails far from It.
-    mid = int(np.argmin(np.abs(np.array(levels) - environment_number("SIGNOFF_VDD") / 2)))
-    for name, tail in (("N", tails_n[mid]), ("P", tails_p[mid])):
-        if abs(tail - IBIAS) > 0.1 * IBIAS:
-            raise MeasurementError(
-                f"{name} tail carries {tail * 1e6:.3f} uA at {levels[mid]:.2f} V, not It; "
-                "the current switches are not in their normal state")
+    # Both current switches held on at mid-supply, or a dark floating source, would show
+    # on the state nodes there.
+    mid = int(np.argmin(np.abs(np.array(levels) - vdd / 2)))
+    check_running(states[mid], environment_number("SIGNOFF_TEMP"), f"level {levels[mid]:.2f} V")
 
     worst = worst_over_levels(levels, ugf, pm)
     print(f"ugf_min_khz = {worst.ugf_min / 1e3:.4g}")
@@ -75,13 +73,15 @@ def main():
     print(f"dc_gain_min_db = {20 * np.log10(np.abs(dc_gain).min()):.4g}")
     # a negative DC loop gain is an open-loop pole in the right half plane
     print(f"dc_gain_negative_levels = {int((dc_gain.real < 0).sum())}")
-    tails = np.array(tails_n) + np.array(tails_p)
-    print(f"tail_sum_max_ua = {tails.max() * 1e6:.4g}")
-    print(f"tail_sum_min_ua = {tails.min() * 1e6:.4g}")
-    print("level_v ugf_khz pm_deg tail_n_ua tail_p_ua")
-    for row in zip(levels, ugf, pm, tails_n, tails_p):
-        print("  {:.2f} {:.1f} {:.1f} {:.3f} {:.3f}".format(
-            row[0], row[1] / 1e3, row[2], row[3] * 1e6, row[4] * 1e6))
+    top = np.array([v["fa"] - v["sf1"] for v in states])
+    bottom = np.array([v["fb"] - v["sf3"] for v in states])
+    print(f"fa_sf1_max_mv = {np.abs(top).max() * 1e3:.4g}")
+    print(f"fb_sf3_max_mv = {np.abs(bottom).max() * 1e3:.4g}")
+    print("level_v ugf_khz pm_deg vsg_swl_v vgs_swh_v fa_sf1_mv fb_sf3_mv")
+    for level, unity, margin, v in zip(levels, ugf, pm, states):
+        print("  {:.2f} {:.1f} {:.1f} {:.3f} {:.3f} {:.2f} {:.2f}".format(
+            level, unity / 1e3, margin, vdd - v["swl"], v["swh"],
+            (v["fa"] - v["sf1"]) * 1e3, (v["fb"] - v["sf3"]) * 1e3))
 
 
 if __name__ == "__main__":

@@ -1,35 +1,46 @@
-* angle-rail power-up, supply ramp of ramp_s with the input at mid-supply
+* angle-rail power-up, supply ramp of ramp_s with the input at mid-supply, code 0 then full scale
 
 .param ramp_s=10u
+.param bit=0
 .csparam ramp_time={ramp_s}
 
 Vdd vdd 0 pwl(0 0 {ramp_s} {vdd})
 Iib 0 ibias dc 2u
-Vtrim trim 0 0
 
-Vin src 0 {vdd/2}
+Vin src 0 pwl(0 0 {ramp_s} {vdd/2})
 Rin src inp 1k
 
-Xdut vdd 0 inp out out ibias trim trim trim trim trim trim angle_rail
+* trim pins follow the supply through the tester's source impedance
+Vcode code 0 pwl(0 0 {ramp_s} {bit*vdd})
+Rt0 code trim0 1k
+Rt1 code trim1 1k
+Rt2 code trim2 1k
+Rt3 code trim3 1k
+Rt4 code trim4 1k
+Rt5 0 trim5 1k
+
+Xdut vdd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 angle_rail
 Cload out 0 20p
 
 .control
-save v(src) v(out)
-save @n.xdut.xsumming.xm27.nsg13_hv_pmos[ids] @n.xdut.xsumming.xm28.nsg13_hv_nmos[ids]
-save @n.xdut.xsumming.xmsu1.nsg13_hv_nmos[ids]
-save @n.xdut.xinput.xm3b.nsg13_hv_nmos[ids] @n.xdut.xinput.xm4b.nsg13_hv_nmos[ids]
-save @n.xdut.xinput.xm1.nsg13_hv_pmos[ids] @n.xdut.xinput.xm2.nsg13_hv_pmos[ids]
-let stop_time = ramp_time + 100u
+save v(vdd) v(src) v(out) v(ibias) v(xdut.bp_tail)
+save v(xdut.xsumming.fa) v(xdut.xsumming.sf1) v(xdut.xsumming.fb) v(xdut.xsumming.sf3)
+save v(xdut.xsumming.su) v(xdut.xinput.swl) v(xdut.xinput.swh) v(xdut.xtrim.unit_gate)
 let max_step = ramp_time / 200
 if max_step > 200n
   let max_step = 200n
 end
-tran $&max_step $&stop_time uic
-let floating = @n.xdut.xsumming.xm27.nsg13_hv_pmos[ids] + @n.xdut.xsumming.xm28.nsg13_hv_nmos[ids]
-let start_branch = abs(@n.xdut.xsumming.xmsu1.nsg13_hv_nmos[ids])
-let tail_n = @n.xdut.xinput.xm3b.nsg13_hv_nmos[ids] + @n.xdut.xinput.xm4b.nsg13_hv_nmos[ids]
-let tail_p = @n.xdut.xinput.xm1.nsg13_hv_pmos[ids] + @n.xdut.xinput.xm2.nsg13_hv_pmos[ids]
-wrdata startup v(src) v(out) floating start_branch tail_n tail_p
+
+* code 0, then magnitude 31: a trimmed run lasts 500 us so that a dark DAC shows
+let bits = 0
+while bits < 2
+  alterparam bit = $&bits
+  reset
+  let stop_time = ramp_time + 100u + 400u * bits
+  tran $&max_step $&stop_time uic
+  wrdata startup_$&bits v(vdd) v(src) v(out) v(ibias) v(xdut.bp_tail) v(xdut.xsumming.fa) v(xdut.xsumming.sf1) v(xdut.xsumming.fb) v(xdut.xsumming.sf3) v(xdut.xsumming.su) v(xdut.xinput.swl) v(xdut.xinput.swh) v(xdut.xtrim.unit_gate)
+  let bits = bits + 1
+end
 echo "ramp_time = $&ramp_time"
 .endc
 .end

@@ -1,34 +1,53 @@
-"""Start-up figures from the power-up transient."""
+"""Start-up figures from the two power-up transients, judged on node voltages."""
 
 import numpy as np
 
-from bench_io import FLOATING, TAIL, environment_number, read_vectors, run, run_dir
+from bench_io import environment_number, read_vectors, run, run_dir, running_state
 from anglerail.settling import held_from
+
+NAMES = ("vdd", "src", "out", "ibias", "bp_tail", "fa", "sf1", "fb", "sf3", "su",
+         "swl", "swh", "unit_gate")
+CODES = ("code 0", "full scale")
+
+# settled: within these of the final values
+OUTPUT_TOL = 1e-3
+REPLICA_TOL = 2e-3
+UNIT_GATE_TOL = 2e-3
+
+
+def conditions(v):
+    def near_end(x, tol):
+        return np.abs(x - x[-1]) <= tol
+
+    held = running_state(v, environment_number("SIGNOFF_TEMP"))
+    held["output"] = near_end(v["out"], OUTPUT_TOL)
+    held["floating source, top"] &= near_end(v["fa"] - v["sf1"], REPLICA_TOL)
+    held["floating source, bottom"] &= near_end(v["fb"] - v["sf3"], REPLICA_TOL)
+    held["trim DAC"] = near_end(v["unit_gate"], UNIT_GATE_TOL)
+    return held
 
 
 def main():
     ramp = environment_number("SIGNOFF_RAMP_S")
-    t, (v_in, v_out, floating, start_branch, tail_n, tail_p) = read_vectors(
-        run_dir() / "startup", 6)
+    worst = 0.0
+    for index, code in enumerate(CODES):
+        t, vectors = read_vectors(run_dir() / f"startup_{index}", len(NAMES))
+        v = dict(zip(NAMES, vectors))
+        held = conditions(v)
+        result = held_from(t, list(held.values()), ramp)
+        worst = max(worst, result.time)
 
-    conditions = {
-        "output": np.abs(v_out - v_in) <= 10e-3,
-        "floating source": np.abs(floating - FLOATING) <= 0.1 * FLOATING,
-        "start-up branch": start_branch < 10e-9,
-        "N tail": np.abs(tail_n - TAIL) <= 0.1 * TAIL,
-        "P tail": np.abs(tail_p - TAIL) <= 0.1 * TAIL,
-    }
-    result = held_from(t, list(conditions.values()), ramp)
+        tag = code.replace(" ", "_")
+        print(f"settled_{tag}_us = {result.time * 1e6:.4g}")
+        for name, state in held.items():
+            if not state[-1]:
+                print(f"{code}: not settled at the end: {name}")
+        print(f"final_error_{tag}_mv = {(v['out'][-1] - v['src'][-1]) * 1e3:.4g}")
+        print(f"final_fa_sf1_{tag}_mv = {(v['fa'][-1] - v['sf1'][-1]) * 1e3:.4g}")
+        print(f"final_fb_sf3_{tag}_mv = {(v['fb'][-1] - v['sf3'][-1]) * 1e3:.4g}")
+        print(f"final_unit_gate_{tag}_v = {v['unit_gate'][-1]:.4g}")
 
-    print(f"settled_us = {result.time * 1e6:.4g}")
-    for name, held in conditions.items():
-        if not held[-1]:
-            print(f"not settled at the end: {name}")
-    print(f"final_error_mv = {(v_out[-1] - v_in[-1]) * 1e3:.4g}")
-    print(f"final_floating_ua = {floating[-1] * 1e6:.4g}")
-    print(f"final_start_branch_na = {start_branch[-1] * 1e9:.4g}")
-    print(f"final_tail_n_ua = {tail_n[-1] * 1e6:.4g}")
-    print(f"final_tail_p_ua = {tail_p[-1] * 1e6:.4g}")
+    print(f"settled_us = {worst * 1e6:.4g}")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,4 @@ Xsumming vdd vss nd1 nd2 pd1 pd2 gp gn ibias bp_tail bp_casc bn_casc ar_summing
 Xoutput vdd vss gp gn out ar_output
 Xtrim vdd vss ibias nd1 nd2 trim0 trim1 trim2 trim3 trim4 trim5 ar_trimdac
 
-* wire load of the output run to the pin
-XCOUT out vss cparasitic c=50f
-
 .ends angle_rail

@@ -43,8 +43,4 @@ XM7A tn swh vss vss sg13_hv_nmos w=4u l=4u
 XM7B tn swh vss vss sg13_hv_nmos w=4u l=4u
 XM7C tn swh vss vss sg13_hv_nmos w=4u l=4u
 
-* wire loads
-XCTN tn vss cparasitic c=15f
-XCTP tp vss cparasitic c=15f
-
 .ends ar_input

@@ -12,8 +12,4 @@ XM26 out gn vss vss sg13_hv_nmos w=42u l=0.5u ng=28
 XCM1 gp out cap_cmim w=28.8u l=28.8u
 XCM2 gn out cap_cmim w=28.8u l=28.8u
 
-* wire loads
-XCGP gp vss cparasitic c=30f
-XCGN gn vss cparasitic c=30f
-
 .ends ar_output

@@ -59,12 +59,4 @@ XMSU2 su fb vss vss sg13_hv_nmos w=2u l=6u
 XMSU3A su bp_tail sux vdd sg13_hv_pmos w=0.3u l=10u
 XMSU3B sux bp_tail vdd vdd sg13_hv_pmos w=0.3u l=10u
 
-* wire loads
-XCND1 nd1 vss cparasitic c=20f
-XCND2 nd2 vss cparasitic c=20f
-XCPD1 pd1 vss cparasitic c=20f
-XCPD2 pd2 vss cparasitic c=20f
-XCFA fa vss cparasitic c=10f
-XCFB fb vss cparasitic c=10f
-
 .ends ar_summing

@@ -61,6 +61,22 @@ XMD4B diode4 unit_gate vss vss sg13_hv_nmos w=2u l=10u
 XMD5A unit_gate unit_gate diode5 vss sg13_hv_nmos w=2u l=10u
 XMD5B diode5 unit_gate vss vss sg13_hv_nmos w=2u l=10u
 
+* power-up kick
+* The unit gates charge from the 40 nA master alone, which leaves a trimmed part wrong
+* for about 30 us after the ramp. A spare unit stack against a half-strength master copy
+* senses the unit current, and a 0.25 uA copy of the gate-chain bias charges the gates
+* until that current passes half its final value. Waiting for the master to conduct is
+* no cure, because it conducts within 1 us with the gates still near 0 V.
+XMKC1 sense_x drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
+XMKC2 sense drain_hi sense_x vdd sg13_hv_pmos w=2u l=10u
+XMKSA sense unit_gate spare vss sg13_hv_nmos w=2u l=10u
+XMKSB spare unit_gate vss vss sg13_hv_nmos w=2u l=10u
+XMKIN kick_n sense vss vss sg13_hv_nmos w=1u l=1u
+XMKIP kick_n sense vdd vdd sg13_hv_pmos w=1u l=1u
+XMKS kick_src bias_p vdd vdd sg13_hv_pmos w=2u l=4u
+* long switch: its leakage lands on the unit gates
+XMKW unit_gate kick_n kick_src vdd sg13_hv_pmos w=1u l=2u
+
 * unit sinks
 * Two 2/10 NMOS in series per unit give 40 um2 of gate for matching at 8 nA.
 * group 1
@@ -172,6 +188,5 @@ XMW4P group4 trim4 vdd vdd sg13_hv_pmos w=1u l=1u
 * sign switch
 XMSA sign_bus trim5_bar itrim_a vdd sg13_hv_pmos w=1u l=1u
 XMSB sign_bus trim5 itrim_b vdd sg13_hv_pmos w=1u l=1u
-XCBUS sign_bus vss cparasitic c=10f
 
 .ends ar_trimdac

@@ -7,7 +7,9 @@ import pytest
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
 
-from bench_io import printed, read_vectors  # noqa: E402
+from bench_io import (check_running, printed, read_vectors, running_state,  # noqa: E402
+                      state_line, switch_margin, tails_at_it)
+from dc_readings import probe  # noqa: E402
 from loop_post import level_lines  # noqa: E402
 from anglerail.errors import MeasurementError  # noqa: E402
 
@@ -35,8 +37,10 @@ def test_read_vectors_missing_file():
 
 
 def test_level_lines_reads_levels():
-    rows = level_lines("noise\nlevel 3 0.25 0.2499 1e-9 7.9e-06 3.1e-06\n")
-    assert rows == [[3, 0.25, 0.2499, 1e-9, 7.9e-06, 3.1e-06]]
+    rows = level_lines('noise\n"level 3 0.25 0.2499 0.71 2.53 2.47 2.44 0.83 0.76 0.001 2.39 0.26"\n')
+    index, level, v = rows[0]
+    assert (index, level) == (3, 0.25)
+    assert v["out"] == 0.2499 and v["fa"] == 2.47 and v["swh"] == 0.26
 
 
 @pytest.mark.parametrize("case", ["loop_log_garbled.log", "loop_log_short.log"])
@@ -64,3 +68,103 @@ def test_printed_missing_or_garbled():
 def test_printed_rejects_nan():
     with pytest.raises(MeasurementError, match="nan"):
         printed("steps = nan\n", "steps")
+
+
+RUNNING = {"ibias": 0.71, "bp_tail": 2.53, "fa": 2.436, "sf1": 2.440, "fb": 0.768,
+           "sf3": 0.767, "su": 0.001, "swl": 2.95, "swh": 0.30}
+
+
+def test_running_state_holds():
+    assert all(running_state(RUNNING, 27).values())
+    check_running(RUNNING, 27, "test")
+
+
+@pytest.mark.parametrize("node, value, part", [
+    ("fa", 2.470, "floating source, top"),
+    ("fa", 2.410, "floating source, top"),
+    ("sf3", 0.790, "floating source, bottom"),
+    ("su", 0.60, "start-up branch"),
+    ("swh", 0.60, "N tail"),
+    ("swl", 2.60, "P tail"),
+])
+def test_running_state_names_the_failed_part(node, value, part):
+    state = running_state(dict(RUNNING, **{node: value}), 27)
+    assert [name for name, held in state.items() if not held] == [part]
+    with pytest.raises(MeasurementError, match=part):
+        check_running(dict(RUNNING, **{node: value}), 27, "test")
+
+
+def test_running_state_on_arrays():
+    v = {name: np.array([value, value]) for name, value in RUNNING.items()}
+    v["su"] = np.array([1.2, 0.001])
+    state = running_state(v, 27)
+    assert state["start-up branch"].tolist() == [False, True]
+
+
+def test_switch_margin_follows_temperature():
+    assert switch_margin(27) == pytest.approx(0.2069, abs=1e-4)
+    assert switch_margin(-40) < switch_margin(27) < switch_margin(85)
+
+
+def test_tails_judged_at_the_corner_temperature():
+    # 0.18 V inside the diode passes when cold and fails when hot
+    v = dict(RUNNING, swh=RUNNING["ibias"] - 0.18)
+    assert tails_at_it(v, -40)["N tail"]
+    assert not tails_at_it(v, 85)["N tail"]
+    v = dict(RUNNING, swl=RUNNING["bp_tail"] + 0.18)
+    assert tails_at_it(v, -40)["P tail"]
+    assert not tails_at_it(v, 85)["P tail"]
+
+
+def test_state_line_reads_quoted_vector():
+    v = state_line('x\n"state 1 2.5"\n', "state", ("a", "b"))
+    assert v == {"a": 1.0, "b": 2.5}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("nothing\n", "0 state lines"),
+    ("state 1 2\nstate 1 2\n", "2 state lines"),
+    ("state 1\n", "expected 2"),
+    ("state 1 nan\n", "expected 2"),
+    ("state 1 two\n", "unreadable"),
+])
+def test_state_line_rejects_missing_or_garbled(log, message):
+    with pytest.raises(MeasurementError, match=message):
+        state_line(log, "state", ("a", "b"))
+
+
+def test_probe_names_on_schematic_and_extraction():
+    schematic = (CASES / "netlist_schematic.spice").read_text()
+    extracted = (CASES / "netlist_extracted.spice").read_text()
+    assert probe(schematic, "fa") == "xdut.xsumming.fa"
+    assert probe(extracted, "fa") == "xdut.xsumming_fa"
+    assert probe(schematic, "swl") == "xdut.xinput.swl"
+    assert probe(extracted, "swl") == "xdut.xinput_swl"
+    assert probe(schematic, "bp_tail") == probe(extracted, "bp_tail") == "xdut.bp_tail"
+    assert probe(extracted, "ibias") == "ibias"
+
+
+def test_probe_rejects_another_cell():
+    with pytest.raises(MeasurementError, match="angle_rail"):
+        probe((CASES / "netlist_other_cell.spice").read_text(), "fa")
+
+
+def test_release_is_the_highest_failing_supply():
+    from brownout_post import release
+    vdd = np.array([2.4, 2.5, 2.6, 2.7, 2.8, 2.9, 3.0])
+    ok = np.array([False, True, False, True, True, True, True])
+    assert release(vdd, ok, np.ones(7, bool), "test") == 2.6
+    assert release(vdd[::-1], ok, np.ones(7, bool), "test") == 3.0
+
+
+def test_release_with_tails_never_lost_is_the_segment_start():
+    from brownout_post import release
+    vdd = np.array([2.4, 2.7, 3.0])
+    assert release(vdd, np.ones(3, bool), np.ones(3, bool), "test") == 2.4
+
+
+def test_release_fails_when_tails_never_return():
+    from brownout_post import release
+    vdd = np.array([2.4, 2.7, 3.0])
+    with pytest.raises(MeasurementError, match="top of the ramp"):
+        release(vdd, np.array([True, True, False]), np.ones(3, bool), "test")
