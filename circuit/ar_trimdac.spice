@@ -19,18 +19,21 @@ XMS1 gate_lo gate_lo stack vss sg13_hv_nmos w=2u l=4u
 XMS2 stack stack vss vss sg13_hv_nmos w=2u l=4u
 
 * replica of the N input pair
-* A quarter of the pair's width at 0.25 uA per side keeps its current density.
-XMRH1 drain_hi gate_hi mid_hi vss sg13_hv_nmos w=1.25u l=8u
-XMRH2 mid_hi gate_hi tail vss sg13_hv_nmos w=1.25u l=8u
-XMRL1 drain_lo gate_lo mid_lo vss sg13_hv_nmos w=1.25u l=8u
-XMRL2 mid_lo gate_lo tail vss sg13_hv_nmos w=1.25u l=8u
+* A quarter of the pair's W/L at 0.25 uA per side keeps its inversion level. The doubled
+* W and L quarter the offset of the pair against the 24 mV drive, which sets the step.
+XMRH1 drain_hi gate_hi mid_hi vss sg13_hv_nmos w=2.5u l=16u
+XMRH2 mid_hi gate_hi tail vss sg13_hv_nmos w=2.5u l=16u
+XMRL1 drain_lo gate_lo mid_lo vss sg13_hv_nmos w=2.5u l=16u
+XMRL2 mid_lo gate_lo tail vss sg13_hv_nmos w=2.5u l=16u
 * A quarter of the N tail, 0.5 uA.
 XMRT tail bn_ref vss vss sg13_hv_nmos w=2u l=4u
 
 * pair load
-* Long PMOS copy the low side's current to the high side, so only I1 - I2 is left for the master.
-XMLL drain_lo drain_lo vdd vdd sg13_hv_pmos w=2u l=10u
-XMLH drain_hi drain_lo vdd vdd sg13_hv_pmos w=2u l=10u
+* Long PMOS copy the low side's current to the high side, so only I1 - I2 is left for the
+* master. Their mismatch lands on a difference of a sixth of the branch current, so they
+* are 80 um2 each.
+XMLL drain_lo drain_lo vdd vdd sg13_hv_pmos w=4u l=20u
+XMLH drain_hi drain_lo vdd vdd sg13_hv_pmos w=4u l=20u
 
 * master
 * Five equal 2/10 PMOS carry I1 - I2, about 40 nA at tt 27 C.
