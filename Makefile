@@ -1,13 +1,15 @@
 # angle-rail build and checks
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 CONFIG := signoff/angle_rail.toml
+CONFIGS := signoff/angle_rail.toml signoff/angle_rail_layout.toml
 BENCHES := supply follow settle swing startup loop
 
-.PHONY: all typical check test signoff pending clean
+.PHONY: all typical check test signoff rules pending clean crossings
 
-all: typical
+all: layout typical
 
 # the whole circuit at the typical corner, one bench at a time
 typical:
@@ -15,21 +17,41 @@ typical:
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
+# the drawn macro, from the kit's PCells
+.PHONY: layout layout-png
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/angle_rail.py
+
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/picture.py
+
+# outside CI: the crossing corners, each block's shortest bench once, into doc/crossings.rst
+crossings:
+	$(PYTHON) benches/crossings.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+signoff: layout
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# our own LU.b and wide-metal counts on the built GDS; its signoff rows wait on a tool fix
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/angle_rail.gds --cell angle_rail --strict
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# the test command: pytest, the whole sign-off, then what is still open
-check:
+# the test command: pytest, the layout and its own rule counts, the whole sign-off of
+# each configuration, then what is still open
+check: layout
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG) ; status=$$? ; \
-		echo "signoff/pending:" ; cat signoff/pending ; exit $$status
+	$(PYTHON) layout/rules.py build/layout/angle_rail.gds --cell angle_rail --strict
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+		echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build .pytest_cache

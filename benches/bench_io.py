@@ -85,12 +85,11 @@ BOLTZMANN_PER_CHARGE = 8.617333e-5
 def switch_margin(temp):
     """How far a switch mirror gate must sit inside its bias diode, in volts.
 
-    The bias diodes run near an inversion coefficient of 5. Eight thermal voltages
-    below one, with a slope factor of 1.5, a switch carries under a fifteenth of the
-    diode's current, so neither tail is more than 10% from It even through the 1:3
-    mirror.
+    Six thermal voltages inside, neither tail is more than 10 % from It. That was set
+    against the tail currents themselves, probed on the schematic on slow supply ramps at
+    ss_cold and ss_hot: at five a few cold points passed with a tail 10 % off.
     """
-    return 8 * BOLTZMANN_PER_CHARGE * (temp + 273.15)
+    return 6 * BOLTZMANN_PER_CHARGE * (temp + 273.15)
 
 
 def tails_at_it(v, temp):

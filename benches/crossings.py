@@ -33,16 +33,21 @@ def run_one(bench, corner, extra):
     return bench, corner, done.returncode, done.stdout + done.stderr, out
 
 
-def rows_of(out):
-    """(row, figure, status) from a run's spec/table.md; none if the run left no table."""
-    table = out / "spec" / "table.md"
-    if not table.is_file():
-        return []
+def outcomes(bench, corner, code, text):
+    """(row, what signoff said) for each row that the run judged; the figures if none."""
     rows = []
-    for line in table.read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) == 8:
-            rows.append((cells[0], f"{cells[2]} {cells[3]}".strip(), cells[7]))
+    for line in text.splitlines():
+        if line.startswith("row "):
+            name, _, said = line[4:].partition(", ")
+            rows.append((name, said.strip()))
+    if not rows:
+        figures = [line.split(": ", 1)[1] for line in text.splitlines()
+                   if line.startswith(f"{bench} {corner}: ")]
+        if code == 0 and figures:
+            rows.append(("(no row at this corner)", "printed " + figures[0]))
+        else:
+            last = [line for line in text.splitlines() if line.strip()][-3:]
+            rows.append(("(run)", f"failed with exit {code}: " + " / ".join(last)))
     return rows
 
 
@@ -57,36 +62,29 @@ def main():
         "=============",
         "",
         f"Made by ``make crossings`` (``python3 benches/crossings.py``) on {date.today()}, on the",
-        "schematic, one run of each bench at each crossing corner of",
-        "``benches/crossings.toml``. These runs are outside CI. A row that a corner does not",
-        "judge (a row held at tt alone) is left out.",
+        "schematic: one ``signoff sim`` of each bench at each crossing corner of",
+        "``benches/crossings.toml``, outside CI. Each entry is what signoff said of a row, or the",
+        "figures a bench printed where no row is held at that corner. This file is generated.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
+        "   :widths: 20 15 15 50",
         "",
         "   * - Bench (blocks)",
         "     - Corner",
         "     - Row",
-        "     - Figure",
-        "     - Status",
+        "     - Result",
     ]
-    failures = 0
-    for bench, corner, code, text, out in results:
-        rows = rows_of(out)
-        if code != 0 or not rows:
-            failures += 1
-            last = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
-            rows = [("(run)", "none", f"failed: {last[0][:120]}")]
-        for row, figure, status in rows:
-            if status.startswith("not judged"):
-                continue
+    misses = 0
+    for bench, corner, code, text, _ in results:
+        for row, said in outcomes(bench, corner, code, text):
             lines += [f"   * - {bench} ({blocks[bench]})", f"     - {corner}",
-                      f"     - {row}", f"     - {figure}", f"     - {status}"]
-            if "missed" in status or "not measured" in status:
-                failures += 1
+                      f"     - {row}", f"     - {said}"]
+            if said.startswith(("missed", "not measured", "failed")):
+                misses += 1
     (ROOT / "doc" / "crossings.rst").write_text("\n".join(lines) + "\n")
-    print(f"doc/crossings.rst written; {failures} missed or failed entries")
-    return 1 if failures else 0
+    print(f"doc/crossings.rst written; {misses} missed or failed entries")
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

@@ -61,3 +61,34 @@ Loop gain sweep starting above the dominant pole
   At ff_cold the DC gain is so high that the dominant pole sits below 1 kHz, and the phase
   at the first point of a sweep from 1 kHz was already -90 degrees, so the measurement
   could not tell the sign of the loop gain. The sweep now starts at 10 mHz.
+
+Trim DAC slower than its start-up budget
+  Once the startup bench ran a full-scale code for 500 us after the ramp, the output
+  settled 27.7 us after a 10 us ramp at tt and 29.2 us at ss_hot (``signoff sim`` of the
+  startup bench, one corner at a time, 2026-12-25). That is inside the 50 us limit but
+  not the 20 us budget. The unit gates were charged by the 40 nA master copies alone, at
+  about 21 mV/us at tt, which puts the gate capacitance near 2 pF rather than the 8 pF
+  first estimated. A kick now charges the gates from a 0.25 uA copy of the gate-chain
+  bias until a spare unit stack, set against a half-strength master copy, carries half
+  its final current. The same runs then gave 8.3 to 12.2 us over the five corners.
+
+Brown-out release judged with a fixed margin
+  The first brownout bench called a tail back at It when its switch mirror gate sat
+  0.2 V inside the bias diode, and read 2.832 V at ss_cold against the 2.8 V row. A fixed
+  margin is stricter the colder the part, because the diode's current falls by a decade
+  in fewer millivolts, so at -40 C it asked for a switch current several times below the
+  10 % tail error that the row means. At ss_hot the same bench read 2.867 V. To find the
+  right margin, the slow ramp was run once more on the schematic at ss_cold and ss_hot with
+  the input devices' currents probed (2026-12-25, outside the benches, which read nodes
+  only). The tails came within 10 % of It at 2.686 V and 2.722 V. A margin of six thermal
+  voltages was never met there while a tail was more than 10 % off, and five was, at three
+  cold points. The circuit was left as it is, and the margin is now six thermal voltages
+  (121 mV at -40 C, 185 mV at 85 C), which reads 2.708 V at ss_cold and 2.772 V at ss_hot.
+
+Trim step spread from the DAC master
+  The trim step spread from 0.46 to 0.69 mV over 20 samples. The master takes the
+  difference of two 250 nA branch currents, about 40 nA, so the offset of the replica pair
+  against its 24 mV drive and the mismatch of its 20 um2 PMOS load both land on it at six
+  times their relative size. The replica pair now has twice the W and L (same inversion
+  level) and the load is 4u/20u. The trim bench at tt (20 samples, ``signoff sim``,
+  2026-12-25) gives a step of 0.51 to 0.64 mV and a trimmed offset of at most 0.287 mV.

@@ -280,6 +280,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds", nargs="?", default=DEFAULT_GDS, help=f"default {DEFAULT_GDS}")
     parser.add_argument("--cell", default=DEFAULT_CELL, help=f"default {DEFAULT_CELL}")
+    parser.add_argument("--strict", action="store_true",
+                        help="exit 1 when any rule has a violation")
     args = parser.parse_args(argv)
     try:
         figures, notes = measure(args.gds, args.cell)
@@ -290,6 +292,10 @@ def main(argv=None):
         print(f"{name} = {value}")
     for note in notes:
         print(note)
+    broken = [name for name, value in figures.items() if name.endswith("_violations") and value]
+    if args.strict and broken:
+        print(f"rules.py: violations of {', '.join(broken)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -102,16 +102,16 @@ def test_running_state_on_arrays():
 
 
 def test_switch_margin_follows_temperature():
-    assert switch_margin(27) == pytest.approx(0.2069, abs=1e-4)
+    assert switch_margin(27) == pytest.approx(0.1552, abs=1e-4)
     assert switch_margin(-40) < switch_margin(27) < switch_margin(85)
 
 
 def test_tails_judged_at_the_corner_temperature():
-    # 0.18 V inside the diode passes when cold and fails when hot
-    v = dict(RUNNING, swh=RUNNING["ibias"] - 0.18)
+    # 0.15 V inside the diode passes when cold and fails when hot
+    v = dict(RUNNING, swh=RUNNING["ibias"] - 0.15)
     assert tails_at_it(v, -40)["N tail"]
     assert not tails_at_it(v, 85)["N tail"]
-    v = dict(RUNNING, swl=RUNNING["bp_tail"] + 0.18)
+    v = dict(RUNNING, swl=RUNNING["bp_tail"] + 0.15)
     assert tails_at_it(v, -40)["P tail"]
     assert not tails_at_it(v, 85)["P tail"]
 

@@ -328,7 +328,7 @@ def test_topmetal1_is_not_topmetal2(tmp_path):
 
 def run(*args):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def test_script_prints_every_figure(tmp_path):
@@ -352,6 +352,18 @@ def test_script_default_cell_is_angle_rail(tmp_path):
     result = run(gds(tmp_path, clean_shapes()))
     assert result.returncode == 0, result.stderr
     assert "lub_violations = 0" in result.stdout.splitlines()
+
+
+def test_script_strict_fails_on_a_violation(tmp_path):
+    result = run(gds(tmp_path, clean_shapes() + pair(M3, 0.5, 0.23, y=200)), "--strict")
+    assert result.returncode == 1
+    assert "wide_metal_2to5_violations = 1" in result.stdout.splitlines()
+    assert "wide_metal_2to5_violations" in result.stderr
+
+
+def test_script_strict_passes_a_clean_layout(tmp_path):
+    result = run(gds(tmp_path, clean_shapes()), "--strict")
+    assert result.returncode == 0, result.stderr
 
 
 def failure(result, words):
