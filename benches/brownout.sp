@@ -15,7 +15,8 @@ Cload out 0 20p
 
 .control
 save v(vdd) v(ibias) v(xdut.bp_tail) v(xdut.xinput.swl) v(xdut.xinput.swh)
-tran 1u 3.1m 0 1u uic
+* a 0.25 us step: with 1 us the ramp stalls on ibias at ss_cold near 2.67 V
+tran 1u 3.1m 0 0.25u uic
 wrdata brownout v(vdd) v(ibias) v(xdut.bp_tail) v(xdut.xinput.swl) v(xdut.xinput.swh)
 echo "ramp_s = 1e-3"
 .endc
