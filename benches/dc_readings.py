@@ -19,10 +19,10 @@ set ng_nomodcheck
 set numdgt=10
 """
 
-# The DC point is the end of a 300 us transient from zero, long past the trim DAC's
-# power-up. A start that stops on 'timestep too small' is run once more with a tenth
-# of the step.
-OPTRAN = ["optran 0 0 0 0.5u 300u 0", "optran 0 0 0 50n 300u 0"]
+# The DC point is the end of a 100 us transient from zero, several times the trim DAC's
+# power-up at any corner. A start that stops on 'timestep too small' is run once more
+# with a tenth of the step.
+OPTRAN = ["optran 0 0 0 0.5u 100u 0", "optran 0 0 0 50n 100u 0"]
 
 CIRCUIT = """
 .param vin={{vdd/2}}

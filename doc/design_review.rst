@@ -4,8 +4,9 @@ Design review
 The plan of angle-rail was reviewed before any circuit was drawn, by reading and hand
 calculation against the specification and the locked limits. Each finding below has its
 failing case, how bad it is, what was done, and the bench or test that covers it. A second
-review of the plan added C1. Findings that need the drawn layout or the Verilog-A model are
-covered once those exist, and stand in ``signoff/pending`` until then.
+review of the plan added C1. After the first cut, the repairs and the layout plan were
+reviewed the same way and gave D1, D2 and L1 to L5. Findings that need the Verilog-A model
+stand in ``signoff/pending`` until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +33,8 @@ covered once those exist, and stand in ``signoff/pending`` until then.
      - erodes ugf_ratio
      - Single long-channel tails (8u/4u N, 32u/4u P), switches of four input-device units,
        references from a switch-on-tail replica plus 0.1 V across rppd.
-     - loop bench prints both tail currents at every level and corner (4 It reached at
-       both ends).
+     - loop bench prints both switch mirror gates at every level and corner, and fails when
+       the tails at mid-supply are not at It; the crossing runs (doc/crossings.rst).
    * - R3
      - M5 to M10 form a positive loop of gain 9 f5 f8. Where both handover windows overlap
        both switches can hold each other on.
@@ -57,10 +58,13 @@ covered once those exist, and stand in ``signoff/pending`` until then.
      - A start-up branch that never lets go, or a floating source at low current, still
        lets the output reach mid-supply.
      - start-up unproven
-     - settled_us counts the output within 10 mV, the floating current within 10 % of
-       1.5 ibias, the start-up branch below 10 nA, and both tails within 10 % of It.
-     - startup bench at every corner and both ramps; the planted fault (start-up never
-       releases) is not built yet (pending).
+     - settled_us counts the output within 1 mV of its final value, the floating source's
+       gates within 2 mV of their settled offset from the replica stacks sf1 and sf3 (and
+       within 15 mV of them), the start-up device 0.3 V below its source, both switch
+       mirror gates six thermal voltages inside their bias diodes, and the DAC unit gate
+       within 2 mV of its final value.
+     - startup bench at every corner, both ramps, code 0 and full scale; the planted fault
+       startup_never_releases, drawn in the schematic and the layout alike (L1).
    * - R7
      - M12 and M16 have more gm than the input pair; with 20 um2 mirrors the offset sigma
        was 3.5 to 4.6 mV.
@@ -101,3 +105,64 @@ covered once those exist, and stand in ``signoff/pending`` until then.
        the loop bench at ss_cold (signoff sim, 2026-12-25) shows both pairs conducting
        only from 1.35 V to 1.6 V, and both start-up ramps end with the tails at It.
      - startup bench, both ramps, every corner; loop bench at every corner.
+   * - D1
+     - The DAC unit gates charge from the 40 nA master alone, so a trimmed part carries the
+       wrong offset for tens of microseconds after power-up, and the startup bench ran at
+       code 0 only. Measured at a full-scale code: 27.7 us at tt and 29.2 us at ss_hot after
+       a 10 us ramp, against a 20 us budget.
+     - start-up limit at risk at a trimmed code, unseen
+     - A kick from a 0.25 uA copy of the gate-chain bias, released when a spare unit stack
+       set against a half-strength master copy carries half its final current (L3). The
+       unit gate area is kept. The startup bench runs code 0 and full scale, 500 us after
+       the ramp for the trimmed run.
+     - startup row at every corner, both ramps, both codes: 8.3 to 12.2 us on the
+       schematic (signoff sim, one corner at a time, 2026-12-25).
+   * - D2
+     - A slow supply sweep holds both current switches on at low supply, and the margin to
+       3.0 V was not recorded.
+     - margin unrecorded
+     - brownout bench and an own row, release_v at most 2.8 V at every corner. The tails are
+       judged from the switch mirror gates, six thermal voltages inside their bias diodes,
+       a margin set against the probed tail currents at ss_cold and ss_hot. No supply sense
+       was needed on the schematic: 2.709 V at ss_cold, 2.774 V at ss_hot.
+     - brownout_release row at every corner, on the extraction once drawn; crossing runs.
+   * - L1
+     - Once every bench simulates the extraction, a fault that patches circuit/ alone
+       changes nothing that a bench sees.
+     - faults check fails
+     - The start-up fault (MSU2's source drawn on fb) patches the subcircuit and the layout
+       script's net table alike, with build = "make layout". The layout fault (the P pair
+       and M5 drawn in a vdd well) patches the layout script and is caught by LVS.
+     - faults check in both configurations.
+   * - L2
+     - Benches that read device currents fail on the extraction, whose devices are
+       renumbered, and the trim commands write their own decks, which signoff does not
+       rename.
+     - supply, loop, startup and trim rows fail on the extraction
+     - supply, loop, startup, brownout and the trim readings judge the running state from
+       node voltages (fa and fb against sf1 and sf3, su, swl and swh against their bias
+       diodes, the DAC unit gate). The trim readings take the flat name (xsumming_fa) when
+       the netlist has no ar_summing subcircuit.
+     - tests/test_bench_io.py (both name forms, each part of the state); the rows on the
+       extraction.
+   * - L3
+     - A kick released when the master first conducts lets go with the unit gates near
+       0 V, and a startup run that ends 100 us after the ramp judges a dark DAC against its
+       own dark value.
+     - start-up row passes a wrong trim
+     - Kick released on a sensed unit current (D1); trimmed runs last 500 us after the ramp;
+       gate area kept.
+     - startup row at a full-scale code.
+   * - L4
+     - The DAC's PCells alone need about 3,700 um2, and a tie ring leaves inner stacks more
+       than 20 um from a tie.
+     - DRC fails (LU.b), area budget wrong
+     - Tie rows inside the DAC array every second row of stacks; area budget 0.03 mm2. The
+       drawn macro is 180.6 by 165.8 um, 29,943 um2.
+     - drc in signoff/angle_rail_layout.toml; layout/rules.py (LU.b 0) in make check.
+   * - L5
+     - The repairs, the layout, the rule script and the reworked faults in one change.
+     - schedule risk
+     - Landed in three steps, each a commit: the repairs on the schematic, the drawn macro
+       in its kind-analog configuration, then the extraction in the models configuration.
+     - the commit history.

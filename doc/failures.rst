@@ -22,11 +22,11 @@ Operating points that do not converge
   check that the floating current and the tails came up in their normal state.
 
 Trim DAC still dark in the DC point
-  The unit gates of the DAC hold about 8 pF and are charged by the 40 nA master current, so
-  the 10 us transient that ngspice uses by default for its operating point left the DAC
-  off, and every trim code read the same error. The trim readings now run 300 us, three
-  times what the DAC needs at tt. The same slow charge delays the trimmed offset after
-  power-up, which the startup bench does not cover yet because it runs at code 0.
+  The unit gates of the DAC were charged by the 40 nA master current alone, so the 10 us
+  transient that ngspice uses by default for its operating point left the DAC off, and
+  every trim code read the same error. The trim readings then ran 300 us. Since the
+  power-up kick (below) the DAC settles within 14 us at every corner and crossing, and the
+  readings run 100 us.
 
 Transient start with a 1 us step
   Two of 20 mismatch samples stopped with 'timestep too small' on the ibias node when the
