@@ -116,7 +116,8 @@ stand in ``signoff/pending`` until it exists.
        unit gate area is kept. The startup bench runs code 0 and full scale, 500 us after
        the ramp for the trimmed run.
      - startup row at every corner, both ramps, both codes: 8.3 to 12.2 us on the
-       schematic (signoff sim, one corner at a time, 2026-12-25).
+       schematic (signoff sim, one corner at a time, 2026-12-25), at most 14.6 us on the
+       extraction (CI run of commit a6e3891).
    * - D2
      - A slow supply sweep holds both current switches on at low supply, and the margin to
        3.0 V was not recorded.
@@ -124,8 +125,10 @@ stand in ``signoff/pending`` until it exists.
      - brownout bench and an own row, release_v at most 2.8 V at every corner. The tails are
        judged from the switch mirror gates, six thermal voltages inside their bias diodes,
        a margin set against the probed tail currents at ss_cold and ss_hot. No supply sense
-       was needed on the schematic: 2.709 V at ss_cold, 2.774 V at ss_hot.
-     - brownout_release row at every corner, on the extraction once drawn; crossing runs.
+       was needed: 2.709 V at ss_cold and 2.774 V at ss_hot on the schematic, at most
+       2.778 V (ss_hot) on the extraction (CI run of commit a6e3891). The margin is only
+       22 mV there, and mismatch is not simulated by this bench.
+     - brownout_release row at every corner on the extraction; crossing runs.
    * - L1
      - Once every bench simulates the extraction, a fault that patches circuit/ alone
        changes nothing that a bench sees.

@@ -92,3 +92,10 @@ Trim step spread from the DAC master
   times their relative size. The replica pair now has twice the W and L (same inversion
   level) and the load is 4u/20u. The trim bench at tt (20 samples, ``signoff sim``,
   2026-12-25) gives a step of 0.51 to 0.64 mV and a trimmed offset of at most 0.287 mV.
+
+Start transients that stall on ibias
+  In the first CI run with the node-reading benches, the loop bench's first operating
+  point at ff_hot and the brownout ramp at ss_cold stopped with 'timestep too small' on the
+  ibias node, and a crossing run did the same at ff and -40 C with the passives at wcs.
+  The loop bench now starts its transient operating points with a 50 ns step and the
+  brownout ramp runs with a 0.25 us step, and the next CI run had no such stop.

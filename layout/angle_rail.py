@@ -895,7 +895,7 @@ LABELS = [(port, port, "buffer") for port in ("vdd", "vss", "inp", "inm", "out",
 LABELS += [(f"trim{bit}", f"trim{bit}", "dac") for bit in range(6)]
 LABELS += [(net, f"xsumming_{net}", "buffer") for net in ("fa", "fb", "sf1", "sf3", "su")]
 LABELS += [(net, f"xinput_{net}", "buffer") for net in ("swl", "swh", "tn", "tp")]
-LABELS += [("unit_gate", "xtrim_unit_gate", "dac")]
+LABELS += [("unit_gate", "xtrim_unit_gate", "dac"), ("bp_tail", "bp_tail", "buffer")]
 
 
 def write_outlines():

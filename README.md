@@ -25,35 +25,48 @@ and "Output stage") and keeps its device names M1 to M28 in the netlist comments
                                 +----------------------------+       +-----------+
 ```
 
+The whole buffer and its trim DAC are drawn as one flat cell by `layout/angle_rail.py`
+(`make layout`), from the kit's PCells placed in rows and wired from an explicit table of
+nets and tracks: 180.6 by 165.8 um, 29,943 um2, DRC clean and LVS matched.
+
+![The drawn macro](doc/layout.png)
+
 ## Results
 
-Every figure below comes from the transistor schematic with estimated wire loads
-(`signoff run signoff/angle_rail.toml` of 2026-12-25, five corners, 20 mismatch samples
-where a row has samples). No layout and no model exist yet, so nothing here is extracted or
-from the model.
+Every figure below comes from the extracted layout (C only), simulated by
+`signoff run signoff/angle_rail.toml` in the CI run of commit a6e3891 on 2026-12-25: five
+corners, 20 mismatch samples where a row has samples. The specification asks for the loop
+rows on the extracted layout and for the others on the schematic or the transistors; the
+extraction holds every device of the schematic and its wiring, so it is used for all of them.
+No model exists yet.
 
-| Row | Specification's limit | Worst figure | Where | Source |
+| Row | Specification's limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| Supply current, input at mid-supply | at most 50 uA | 40.07 uA | tt | schematic |
-| Unity-gain frequency, least | at least 500 kHz | 692 kHz | ss_hot | schematic |
-| UGF ratio, 0.1 V to VDD-0.1 V | at most 1.6 | 1.196 | ff_hot | schematic |
-| Phase margin, least | at least 50 deg | 64.9 deg | ff_hot | schematic |
-| Offset after trim | at most 0.5 mV | 0.333 mV | tt sample 8 | schematic |
-| Offset before trim (reported) | none | 5.765 mV | tt, 20 samples | schematic |
-| Settling of a 1 V step to 1 mV | at most 8 us | 1.25 us | ss_hot | schematic |
-| Headroom to vdd, sourcing 50 uA | at most 150 mV | 4.1 mV | ss_hot | schematic |
-| Headroom to vss, sinking 50 uA | at most 150 mV | 3.2 mV | ss_hot | schematic |
-| Follower error, typical corner | at most 2 mV | 0.20 mV | tt | schematic |
-| Follower error, every corner | at most 5 mV | 0.38 mV | ff_hot | schematic |
-| Start-up after the supply ramp | at most 50 us | 0.27 us | ss_hot, 10 us ramp | schematic |
+| Supply current, input at mid-supply | at most 50 uA | 40.08 uA | tt | extracted |
+| Unity-gain frequency, least | at least 500 kHz | 692.7 kHz | ss_hot | extracted |
+| UGF ratio, 0.1 V to VDD-0.1 V | at most 1.6 | 1.193 | ff_hot | extracted |
+| Phase margin, least | at least 50 deg | 64.08 deg | ff_hot | extracted |
+| Offset after trim | at most 0.5 mV | 0.292 mV | tt sample 10 | extracted |
+| Offset before trim (reported) | none | 5.27 mV | tt, 20 samples | extracted |
+| Settling of a 1 V step to 1 mV | at most 8 us | 1.275 us | ss_hot | extracted |
+| Headroom to vdd, sourcing 50 uA | at most 150 mV | 4.05 mV | ss_hot | extracted |
+| Headroom to vss, sinking 50 uA | at most 150 mV | 3.21 mV | ss_hot | extracted |
+| Follower error, typical corner | at most 2 mV | 0.196 mV | tt | extracted |
+| Follower error, every corner | at most 5 mV | 0.375 mV | ff_hot | extracted |
+| Start-up, code 0 and full scale | at most 50 us | 14.6 us | ff_hot, 10 us ramp | extracted |
 | Model against transistors, UGF | at most 15 % | not built | | |
-| Trimmed offset drift, -40 to 85 C (stretch) | at most 1 mV | 0.23 mV | tt sample 2 | schematic |
-| Offset step at the handover (stretch) | at most 2 mV | 2.06 mV, missed | tt sample 7 | schematic |
+| Trimmed offset drift, -40 to 85 C (stretch) | at most 1 mV | 0.206 mV | tt sample 18 | extracted |
+| Offset step at the handover (stretch) | at most 2 mV | 2.36 mV, missed | tt sample 10 | extracted |
+| Brown-out release (own row) | at most 2.8 V | 2.778 V | ss_hot | extracted |
 
-The same run gives a trim step of 0.46 to 0.69 mV and a trim range of 14.2 to 21.4 mV over
-the 20 samples, and a slew of 1.35 to 1.46 V/us rising and 1.55 to 1.89 V/us falling. The
-step spreads more than planned because the DAC master works from a small difference current
-in a quarter-size replica pair, whose load mismatch adds directly to it.
+The same CI run passes DRC, LVS and the follower row on the extracted macro alone in
+`signoff/angle_rail_layout.toml`, and catches both planted faults: a start-up sense device
+drawn with its source on the gate it senses (schematic and layout alike) fails the startup
+row, and the P input pair drawn in a vdd well fails LVS. Our own count of LU.b and the
+wide-metal spacing rules (`layout/rules.py`) finds no violation; signoff cannot take it as a
+bench yet, which `signoff/pending` explains. The crossing corners (sf, fs, fast and hot at
+3.0 V, slow and cold at 3.6 V, passives against transistors) are run outside CI by
+`make crossings`, which writes `doc/crossings.rst`.
 
 What is not built or not met yet stands in `signoff/pending`, which `make check` prints.
 
@@ -76,19 +89,32 @@ error in volts; in CI the same function runs an ngspice DC point (`benches/trim.
 
 ## Building and checking
 
-    make            # the whole circuit at tt, one bench at a time
-    make check      # pytest, then signoff run on signoff/angle_rail.toml, then signoff/pending
+    make              # the GDS, then the whole circuit at tt, one bench at a time
+    make layout       # build/layout/angle_rail.gds from layout/angle_rail.py
+    make check        # pytest, the GDS and its own rule counts, signoff run on both
+                      # configurations in signoff/, then signoff/pending
+    make crossings    # outside CI: the crossing corners, into doc/crossings.rst
+    make layout-png   # doc/layout.png from the built GDS
 
-The project needs `signoff`, the sign-off command installed on the design machines, and
-ngspice with the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `.ci/run` installs the Python packages (numpy, scipy, pytest,
-matplotlib) and any missing apt packages, and calls `make check`.
+The project needs `signoff`, the sign-off command installed on the design machines, with
+ngspice, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `.ci/run` installs the Python packages
+(numpy, scipy, pytest, matplotlib) and any missing apt packages, and calls `make check`.
+
+An integrator takes these views:
+
+| View | Where | Built by |
+|---|---|---|
+| Layout | build/layout/angle_rail.gds, cell angle_rail | `make layout` |
+| Extracted netlist (C only) | build/extracted/angle_rail.spice | `signoff extract signoff/angle_rail_layout.toml` |
+| Schematic netlist | circuit/angle_rail.spice and the five blocks it includes | hand-written |
 
 | Folder | Holds |
 |---|---|
 | circuit/ | one hand-written subcircuit a file, with the reason for each size |
-| benches/ | the ngspice decks, their post scripts and the trim and drift commands |
+| benches/ | the ngspice decks, their post scripts, the trim and drift commands, the crossing runs |
 | anglerail/ | loop-gain, settling, offset and trim-search code |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the layout script, its picture script and our own rule counts |
+| signoff/ | both configurations, their locked limits and the pending list |
 | tests/ | pytest, own cases in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table and the design failures met so far |
+| doc/ | the design review table, the design failures, the crossing runs, the layout picture |
