@@ -14,6 +14,15 @@ OUTPUT_TOL = 1e-3
 REPLICA_TOL = 2e-3
 UNIT_GATE_TOL = 2e-3
 
+# Full scale is 31 steps of about 0.5 mV. A full-scale run that ends less than this from
+# code 0 has a dark DAC, however well it settled.
+DAC_LIT = 10e-3
+
+
+def dac_lit(out_zero, out_full):
+    """Whether the full-scale run ended a full-scale shift away from the code-0 run."""
+    return abs(out_full - out_zero) >= DAC_LIT
+
 
 def conditions(v):
     def near_end(x, tol):
@@ -30,12 +39,14 @@ def conditions(v):
 def main():
     ramp = environment_number("SIGNOFF_RAMP_S")
     worst = 0.0
+    final = []
     for index, code in enumerate(CODES):
         t, vectors = read_vectors(run_dir() / f"startup_{index}", len(NAMES))
         v = dict(zip(NAMES, vectors))
         held = conditions(v)
         result = held_from(t, list(held.values()), ramp)
         worst = max(worst, result.time)
+        final.append(v["out"][-1])
 
         tag = code.replace(" ", "_")
         print(f"settled_{tag}_us = {result.time * 1e6:.4g}")
@@ -47,6 +58,10 @@ def main():
         print(f"final_fb_sf3_{tag}_mv = {(v['fb'][-1] - v['sf3'][-1]) * 1e3:.4g}")
         print(f"final_unit_gate_{tag}_v = {v['unit_gate'][-1]:.4g}")
 
+    print(f"dac_shift_mv = {(final[1] - final[0]) * 1e3:.4g}")
+    if not dac_lit(*final):
+        print("full scale: the trim DAC is dark")
+        worst = max(worst, t[-1] - ramp)
     print(f"settled_us = {worst * 1e6:.4g}")
 
 

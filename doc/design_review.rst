@@ -153,9 +153,10 @@ stand in ``signoff/pending`` until it exists.
        0 V, and a startup run that ends 100 us after the ramp judges a dark DAC against its
        own dark value.
      - start-up row passes a wrong trim
-     - Kick released on a sensed unit current (D1); trimmed runs last 500 us after the ramp;
-       gate area kept.
-     - startup row at a full-scale code.
+     - Kick released on a sensed unit current (D1); trimmed runs last 500 us after the ramp,
+       and the full-scale run must end at least 10 mV from the code-0 run, or the DAC counts
+       as dark; gate area kept.
+     - startup row at a full-scale code; tests/test_bench_io.py for the dark-DAC test.
    * - L4
      - The DAC's PCells alone need about 3,700 um2, and a tie ring leaves inner stacks more
        than 20 um from a tie.

@@ -168,3 +168,11 @@ def test_release_fails_when_tails_never_return():
     vdd = np.array([2.4, 2.7, 3.0])
     with pytest.raises(MeasurementError, match="top of the ramp"):
         release(vdd, np.array([True, True, False]), np.ones(3, bool), "test")
+
+
+def test_dac_lit_needs_a_full_scale_shift_either_way():
+    from startup_post import dac_lit
+    assert dac_lit(1.65, 1.6674)
+    assert dac_lit(1.6674, 1.65)
+    assert not dac_lit(1.65, 1.6549)
+    assert not dac_lit(1.65, 1.65)
