@@ -72,18 +72,19 @@ Trim DAC slower than its start-up budget
   bias until a spare unit stack, set against a half-strength master copy, carries half
   its final current. The same runs then gave 8.3 to 12.2 us over the five corners.
 
-Brown-out release judged with a fixed margin
+Brown-out release judged with the wrong margin
   The first brownout bench called a tail back at It when its switch mirror gate sat
   0.2 V inside the bias diode, and read 2.832 V at ss_cold against the 2.8 V row. A fixed
   margin is stricter the colder the part, because the diode's current falls by a decade
-  in fewer millivolts, so at -40 C it asked for a switch current several times below the
-  10 % tail error that the row means. At ss_hot the same bench read 2.867 V. To find the
-  right margin, the slow ramp was run once more on the schematic at ss_cold and ss_hot with
-  the input devices' currents probed (2026-12-25, outside the benches, which read nodes
-  only). The tails came within 10 % of It at 2.686 V and 2.722 V. A margin of six thermal
-  voltages was never met there while a tail was more than 10 % off, and five was, at three
-  cold points. The circuit was left as it is, and the margin is now six thermal voltages
-  (121 mV at -40 C, 185 mV at 85 C), which reads 2.708 V at ss_cold and 2.772 V at ss_hot.
+  in fewer millivolts. A margin of eight thermal voltages, estimated from the inversion
+  level of the bias diodes, then read 2.766 V at ss_cold but 2.867 V at ss_hot. To find
+  the right margin, the slow ramp was run once more on the schematic at ss_cold and ss_hot
+  with the input devices' currents probed (2026-12-25, outside the benches, which read
+  nodes only). The tails came within 10 % of It at 2.686 V and 2.722 V. A margin of six
+  thermal voltages was never met there while a tail was more than 10 % off, and five was,
+  at three cold points. The circuit was left as it is, and the margin is now six thermal
+  voltages (121 mV at -40 C, 185 mV at 85 C), which reads 2.708 V at ss_cold and 2.772 V
+  at ss_hot on the schematic.
 
 Trim step spread from the DAC master
   The trim step spread from 0.46 to 0.69 mV over 20 samples. The master takes the
