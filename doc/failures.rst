@@ -83,7 +83,7 @@ Brown-out release judged with the wrong margin
   nodes only). The tails came within 10 % of It at 2.686 V and 2.722 V. A margin of six
   thermal voltages was never met there while a tail was more than 10 % off, and five was,
   at three cold points. The circuit was left as it is, and the margin is now six thermal
-  voltages (121 mV at -40 C, 185 mV at 85 C), which reads 2.708 V at ss_cold and 2.772 V
+  voltages (121 mV at -40 C, 185 mV at 85 C), which reads 2.709 V at ss_cold and 2.774 V
   at ss_hot on the schematic.
 
 Trim step spread from the DAC master
