@@ -66,7 +66,9 @@ row, and the P input pair drawn in a vdd well fails LVS. Our own count of LU.b a
 wide-metal spacing rules (`layout/rules.py`) finds no violation; signoff cannot take it as a
 bench yet, which `signoff/pending` explains. The crossing corners (sf, fs, fast and hot at
 3.0 V, slow and cold at 3.6 V, passives against transistors) are run outside CI by
-`make crossings`, which writes `doc/crossings.rst`.
+`make crossings`, which writes `doc/crossings.rst`. Its run of 2026-12-25 on the extraction
+met every row at every crossing, with the least phase margin 63.9 deg (ff, 3.0 V, 85 C) and
+the highest brown-out release 2.726 V (ss and hot with the passives at bcs).
 
 What is not built or not met yet stands in `signoff/pending`, which `make check` prints.
 
