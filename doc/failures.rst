@@ -30,8 +30,10 @@ Trim DAC still dark in the DC point
 
 Transient start with a 1 us step
   Two of 20 mismatch samples stopped with 'timestep too small' on the ibias node when the
-  start transient used a 1 us step. It now uses 0.5 us, and a reading that still stops is
-  run once more with 50 ns.
+  start transient used a 1 us step. It then used 0.5 us, and a reading that still stops is
+  run once more with a tenth of the step. On the extraction, a 0.5 us step made some codes
+  take 75 s instead of 5 s, with the same reading in the end, and the CI run of commit
+  e913931 took 28.5 minutes. The step is now 0.2 us.
 
 Trim codes that changed nothing
   ngspice's ``alterparam`` took only the first of several parameters given on one line, so
