@@ -20,7 +20,7 @@ Cload out 0 20p
 .option noopiter gminsteps=0 srcsteps=0
 
 .control
-* a 50 ns start step: at ff and -40 C with the passives at wcs the default one stalls on ibias
+* a 50 ns start step: the default one stalled on ibias at ff_hot and at ff, -40 C, passives wcs
 optran 0 0 0 50n 10u 0
 let level = 0.1
 let index = 0
