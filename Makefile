@@ -7,9 +7,18 @@ CONFIG := signoff/angle_rail.toml
 CONFIGS := signoff/angle_rail.toml signoff/angle_rail_layout.toml
 BENCHES := supply follow settle swing startup loop
 
-.PHONY: all typical check test signoff rules pending clean crossings
+.PHONY: all typical check test signoff rules pending clean crossings model
 
-all: layout typical
+all: layout model typical
+
+# the Verilog-A model, compiled for ngspice
+OPENVAF ?= openvaf
+MODEL_OSDI := build/model/angle_rail.osdi
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/angle_rail.va
+	mkdir -p $(dir $@)
+	$(OPENVAF) model/angle_rail.va -o $@
 
 # the whole circuit at the typical corner, one bench at a time
 typical:
@@ -34,7 +43,7 @@ crossings:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # our own LU.b and wide-metal counts on the built GDS; its signoff rows wait on a tool fix
@@ -47,7 +56,7 @@ pending:
 
 # the test command: pytest, the layout and its own rule counts, the whole sign-off of
 # each configuration, then what is still open
-check: layout
+check: layout model
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/rules.py build/layout/angle_rail.gds --cell angle_rail --strict
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
