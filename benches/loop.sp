@@ -40,7 +40,7 @@ while level < vdd_level - 0.1 + 1e-6
   let state[8] = v(xdut.xinput.swl)
   let state[9] = v(xdut.xinput.swh)
   echo "level $&index $&level $&state"
-  ac dec 40 0.01 100meg
+  ac dec 20 0.01 100meg
   let gain = -v(out)/v(inm)
   wrdata loop_$&index gain
   let level = level + 0.05

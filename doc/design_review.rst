@@ -5,8 +5,8 @@ The plan of angle-rail was reviewed before any circuit was drawn, by reading and
 calculation against the specification and the locked limits. Each finding below has its
 failing case, how bad it is, what was done, and the bench or test that covers it. A second
 review of the plan added C1. After the first cut, the repairs and the layout plan were
-reviewed the same way and gave D1, D2 and L1 to L5. Findings that need the Verilog-A model
-stand in ``signoff/pending`` until it exists.
+reviewed the same way and gave D1, D2 and L1 to L5. M1 is the planted slip that the
+Verilog-A model must follow.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +52,28 @@ stand in ``signoff/pending`` until it exists.
      - The model's UGF table was to come from the bench it is compared with, so the
        agreement row could not fail.
      - locked row that cannot fail
-     - Model parameters from block runs of ar_input and ar_output at the same corner.
-     - model bench and the planted 1:2 mirror fault; not built yet (pending).
+     - The model bench takes every parameter from its own block runs at the corner it is
+       given: gm_total against input level from ar_input loaded by ar_summing (25 table
+       points), CM1 + CM2 from the kit's cap_cmim, the second pole from ar_output driven by
+       a current with the 20 pF load, the slew currents from the summing circuit
+       overdriven, and the offset and trim step from the tester procedure on the macro. It
+       then compares the model's UGF with the extracted macro's at all 63 levels 50 mV
+       apart, so most of them fall between table points. A 1:2 mirror, as first planned,
+       would cost about 13% of gm at a rail by hand calculation and fail no locked row, so
+       the planted fault is the slip in the next row (M1). It was not simulated.
+     - model_agreement row in the model bench; the mirror_one_to_two fault; tests of the fit
+       in tests/test_model.py.
+   * - M1
+     - The three output units of M10 drawn onto the drain of their own diode M9: near vss
+       the P pair keeps It instead of 4It and gm_total halves there.
+     - a slip that the model must follow
+     - Planted as mirror_one_to_two, the same slip in circuit/ar_input.spice and in the
+       layout script's net table. At tt on the extraction the loop bench gives a UGF ratio
+       of 2.28 and a least UGF of 453.6 kHz at 0.1 V (helper run of the patched commit
+       dd8dd58). The model bench on the patched commit 7d21927 at tt reads gm_total 7.66 uS
+       at 0.1 V where the clean macro gives 15.82 uS, a model UGF ratio of 2.235, and still
+       agrees within 10.63 %.
+     - fault mirror_one_to_two in signoff/angle_rail.toml (fails ugf_ratio).
    * - R6
      - A start-up branch that never lets go, or a floating source at low current, still
        lets the output reach mid-supply.

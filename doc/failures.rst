@@ -102,3 +102,11 @@ Start transients that stall on ibias
   ibias node, and a crossing run did the same at ff and -40 C with the passives at wcs.
   The loop bench now starts its transient operating points with a 50 ns step and the
   brownout ramp runs with a 0.25 us step, and the next CI run had no such stop.
+
+Model bench output stage that never reached its operating point
+  The output-stage block run holds out at mid-supply through a 1 MH inductor and biases
+  the gates through 1 Gohm, so that above a few hertz the stage is free. With the
+  transient start that the other decks use, ngspice ran 10 us of a circuit whose time
+  constants are seconds, and the operating point it kept had the output at 1.49 V and a
+  gate 1 V off its source. The fitted second pole came out at 91 MHz. That block run now
+  takes a plain operating point, and the fit refuses a pole outside its sweep.

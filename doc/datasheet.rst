@@ -1,0 +1,189 @@
+angle-rail datasheet
+====================
+
+angle-rail is a rail-to-rail class-AB unity-gain buffer for IHP SG13G2, built from sg13_hv
+MOS only and delivered as one drawn hard macro (cell ``angle_rail``, 180.6 by 165.8 um). It
+drives the varactor tuning voltage of a synthesizer into 20 pF. Two complementary input
+pairs with 1:3 current switches keep gm_total near 16 uS from 0.1 V to VDD-0.1 V, so the
+unity-gain frequency stays within 1.6 to 1 over the input range and the tuning loop settles
+the same way on every channel. A folded-cascode summing circuit with a floating class-AB
+control drives the common-source output pair M25 and M26, compensated by two 1.25 pF MIM
+capacitors. A 6-bit sign-magnitude current DAC trims the offset, and the tester procedure
+that finds its code ships with the macro.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V, one domain
+   * - inp
+     - input
+     - tuning voltage, 0 to VDD
+   * - inm
+     - input
+     - tied to out at the load (Kelvin sense)
+   * - out
+     - output
+     - 0.1 V to VDD-0.1 V into 20 pF, up to 50 uA either way
+   * - ibias
+     - input
+     - 2 uA into an on-chip NMOS diode; not counted in the supply current
+   * - trim5..trim0
+     - input
+     - CMOS levels at VDD; trim5 is the sign, trim4..trim0 the magnitude; code 0 injects
+       nothing
+
+Operating range
+---------------
+
+The macro is specified from 3.0 to 3.6 V and from -40 to 85 C. The five corners below are
+the ones that every row is held to: tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, -40 and
+85 C) and ff_cold and ff_hot (3.6 V, -40 and 85 C), with the passives at their matching
+extremes. The crossings sf and fs, and fast silicon at 3.0 V, were run outside CI on the
+extraction and are recorded in the crossing runs (``doc/crossings.rst``).
+
+Normal operation
+----------------
+
+Connect inm to out at the load, feed 2 uA into ibias and hold the trim pins at the code
+found by the tester procedure. The output follows inp within the follower error of the
+table and settles a 1 V step to 1 mV within its settling figure. The model bench at tt
+(``signoff sim`` of commit 7d21927) puts the slew at 1.58 V/us each way while both pairs
+work. After power-up the buffer, its floating current source and the trim DAC are running
+within the start-up figure of the table.
+
+The tester procedure reads the output error at mid-supply for code 0, takes the sign from
+it, finds the magnitude by successive approximation and checks the neighbouring codes. An
+offset beyond the 31-step full scale is reported as out of range with the full-scale code.
+The same model bench run read a step of 0.575 mV for each sign at tt. The procedure is ``anglerail.trim.search``, which takes a function that sets a code
+and returns the measured error in volts.
+
+Figures
+-------
+
+Every row of the specification is in the table, with the least, typical and greatest figure
+over the five corners (or over the 20 mismatch samples at tt where a row has samples), the
+netlist that made it, and its status. "Extracted" is the extraction of the drawn macro (C
+only). The model row compares the Verilog-A model, whose parameters come from block runs of
+the schematic blocks, with the extracted macro. A stretch row is printed and gates nothing.
+A pending row is listed in ``signoff/pending`` with its reason.
+
+.. include:: results.rst
+
+The handover offset step is a stretch row and is missed: one of 20 samples passes 2 mV. The
+cure, a second trim point near each rail, is later work, as is power-down.
+
+Curves
+------
+
+The curves are drawn from simulations of the extracted macro by ``make datasheet``. The run
+behind each curve, its corners and its figures are listed in ``doc/curves.rst``.
+
+.. figure:: ugf_pm.png
+
+   Unity-gain frequency and phase margin against input level, extracted macro and model,
+   at the five corners.
+
+.. figure:: step.png
+
+   A 1 V step rising and falling about mid-supply, 20 pF load.
+
+.. figure:: swing_load.png
+
+   Output headroom to each rail against load current.
+
+.. figure:: offset_trim.png
+
+   Offset before and after trim over 20 mismatch samples at tt.
+
+.. figure:: noise.png
+
+   Output noise density at mid-supply, from ngspice's small-signal .noise analysis.
+
+.. figure:: psrr.png
+
+   Supply rejection against frequency, input at mid-supply.
+
+.. figure:: layout.png
+
+   The drawn macro.
+
+Model
+-----
+
+``model/angle_rail.va`` is a behavioural model with the macro's pins, compiled by OpenVAF
+(``make model`` builds ``build/model/angle_rail.osdi``). A tanh-limited transconductor whose
+gm follows a 25-point table against input level drives a Miller integrator of CM1 + CM2,
+followed by a second pole and soft rails with a source and sink resistance. The slew
+current is limited separately in each direction, and the offset is offset0 plus the trim
+code times the step measured for each sign. It is continuous-time throughout.
+
+The model bench (``benches/model.py``) makes the model card for a corner from its own block
+runs and writes it as ``angle_rail.model`` in its run folder. Its parameters are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Block run
+   * - level_lo, level_step, gm_00..gm_24
+     - gm_total against input level
+     - ar_bias and ar_input loaded by ar_summing, differential AC at each table level
+   * - cc
+     - CM1 + CM2
+     - the kit's cap_cmim at the drawn size
+   * - fp2
+     - second pole
+     - ar_output driven by a current into its gates, 20 pF load, one pole and one zero
+       fitted
+   * - isat_rise, isat_fall
+     - slew current each way
+     - the summing circuit's output current with the input overdriven by 0.4 V
+   * - offset0, shift_clear, shift_set
+     - error at code 0 and per step for each sign
+     - the tester procedure on the macro
+   * - r_source, r_sink
+     - resistance to each rail at full drive
+     - ar_output with its gates at the far rail, 10 mV from the rail
+   * - idd
+     - supply current
+     - the macro's operating point at mid-supply
+
+The model does not show the floating-current limit on one slew direction near a rail, the
+summing mirror's doublet (its phase margin read up to 8.9 degrees high at tt in the run
+above), noise or supply rejection. It serves for loop settling and for long records that the transistors
+would take hours to run.
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Where
+     - Built by
+   * - Layout
+     - build/layout/angle_rail.gds, cell angle_rail
+     - ``make layout``
+   * - Extracted netlist (C only)
+     - build/extracted/angle_rail.spice
+     - ``signoff extract signoff/angle_rail_layout.toml``
+   * - Schematic netlist
+     - circuit/angle_rail.spice and the five blocks it includes
+     - hand-written
+   * - Behavioural model
+     - model/angle_rail.va, compiled to build/model/angle_rail.osdi; a model card per corner
+       from ``signoff sim signoff/angle_rail.toml model --corner CORNER``
+     - ``make model``
+
+The macro holds no synthesised logic. The trim pins drive inverters inside the DAC and
+nothing is clocked, so there is no logic flow and no logic fault to plant.

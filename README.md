@@ -91,15 +91,17 @@ error in volts; in CI the same function runs an ngspice DC point (`benches/trim.
 
 ## Building and checking
 
-    make              # the GDS, then the whole circuit at tt, one bench at a time
+    make              # the GDS, the model, then the whole circuit at tt, one bench at a time
     make layout       # build/layout/angle_rail.gds from layout/angle_rail.py
+    make model        # build/model/angle_rail.osdi from model/angle_rail.va (OpenVAF)
     make check        # pytest, the GDS and its own rule counts, signoff run on both
                       # configurations in signoff/, then signoff/pending
     make crossings    # outside CI: the crossing corners, into doc/crossings.rst
     make layout-png   # doc/layout.png from the built GDS
+    make datasheet    # outside CI: the datasheet's curves in doc/, their runs in doc/curves.rst
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
-ngspice, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
+ngspice, OpenVAF, KLayout, Magic and netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `.ci/run` installs the Python packages
 (numpy, scipy, pytest, matplotlib) and any missing apt packages, and calls `make check`.
 
@@ -110,13 +112,24 @@ An integrator takes these views:
 | Layout | build/layout/angle_rail.gds, cell angle_rail | `make layout` |
 | Extracted netlist (C only) | build/extracted/angle_rail.spice | `signoff extract signoff/angle_rail_layout.toml` |
 | Schematic netlist | circuit/angle_rail.spice and the five blocks it includes | hand-written |
+| Behavioural model | model/angle_rail.va, compiled to build/model/angle_rail.osdi | `make model` |
+| Model card for a corner | angle_rail.model in the model bench's run folder | `signoff sim signoff/angle_rail.toml model --corner CORNER` |
+
+The model's parameters come from the model bench's own block runs at the corner it is given
+(ar_input loaded by ar_summing for the gm table, the kit's cap_cmim, ar_output with the
+20 pF load, and the tester procedure on the macro), never from the loop bench that it is
+compared with. The datasheet (`doc/datasheet.rst`) lists them.
+
+The macro holds no synthesised logic: the trim pins drive inverters inside the DAC and
+nothing is clocked. There is therefore no OpenROAD flow, no logic bench and no logic fault.
 
 | Folder | Holds |
 |---|---|
 | circuit/ | one hand-written subcircuit a file, with the reason for each size |
 | benches/ | the ngspice decks, their post scripts, the trim and drift commands, the crossing runs |
-| anglerail/ | loop-gain, settling, offset and trim-search code |
+| anglerail/ | loop-gain, settling, offset, trim-search and model-fitting code |
+| model/ | the Verilog-A model |
 | layout/ | the layout script, its picture script and our own rule counts |
 | signoff/ | both configurations, their locked limits and the pending list |
 | tests/ | pytest, own cases in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table, the design failures, the crossing runs, the layout picture |
+| doc/ | the datasheet and its curves, the design review table, the design failures, the crossing runs |
