@@ -10,7 +10,6 @@ import numpy as np
 
 from bench_io import ROOT, STATE_NODES, check_running, environment_number, run, run_dir
 from dc_readings import probe, read_error
-from loop_post import level_lines
 from anglerail import model as fit
 from anglerail.errors import MeasurementError
 from anglerail.loopgain import unity_gain
