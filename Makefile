@@ -8,6 +8,7 @@ CONFIGS := signoff/angle_rail.toml signoff/angle_rail_layout.toml
 BENCHES := supply follow settle swing startup loop
 
 .PHONY: all typical check test signoff rules pending clean crossings model
+.PHONY: datasheet datasheet-offset datasheet-ugf
 
 all: layout model typical
 
@@ -39,6 +40,22 @@ layout-png: layout
 # outside CI: the crossing corners, each block's shortest bench once, into doc/crossings.rst
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# outside CI: the datasheet's curves of the extracted macro into doc/, recorded in
+# doc/curves.rst, and its results table from the last whole signoff run
+datasheet: layout model
+	$(PYTHON) benches/datasheet.py step swing_load noise psrr
+
+# 20 trim samples at tt
+datasheet-offset:
+	$(PYTHON) benches/datasheet.py offset_trim
+
+# reads the model bench's levels.csv at every corner, left by a whole signoff run
+MODEL_RUNS ?= build/signoff/angle_rail/spec/model
+RUN ?= the last signoff run
+datasheet-ugf:
+	$(PYTHON) benches/datasheet.py ugf_pm --model-runs $(MODEL_RUNS) --model-source "$(RUN)"
+	$(PYTHON) benches/results_table.py --run "$(RUN)"
 
 test:
 	$(PYTHON) -m pytest -q tests
