@@ -110,3 +110,12 @@ Model bench output stage that never reached its operating point
   constants are seconds, and the operating point it kept had the output at 1.49 V and a
   gate 1 V off its source. The fitted second pole came out at 91 MHz. That block run now
   takes a plain operating point, and the fit refuses a pole outside its sweep.
+
+Swing against load from DC points
+  The first swing-against-load deck swept the load current as DC points with the input at
+  vdd. From 20 uA sourcing on, the sweep landed on a solution with out near 1.65 V and
+  stayed there, and one operating point per load level with a transient start stopped on
+  ibias at 100 uA sinking. The deck now holds each load level 50 us in one transient and
+  reads the last 5 us, as the swing bench does, which gives the swing bench's 2.72 mV at
+  tt when sourcing 50 uA. Whether the circuit can reach the 1.65 V state in time was not
+  checked.
