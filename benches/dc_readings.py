@@ -19,11 +19,11 @@ set ng_nomodcheck
 set numdgt=10
 """
 
-# The DC point is the end of a 100 us transient from zero, several times the trim DAC's
+# The DC point is the end of a 50 us transient from zero, three times the trim DAC's
 # power-up at any corner. On the extraction a 0.5 us step made some codes take 75 s
 # instead of 5 s, so it is 0.2 us. A start that stops on 'timestep too small' is run once
 # more with a tenth of the step.
-OPTRAN = ["optran 0 0 0 0.2u 100u 0", "optran 0 0 0 20n 100u 0"]
+OPTRAN = ["optran 0 0 0 0.2u 50u 0", "optran 0 0 0 20n 50u 0"]
 
 CIRCUIT = """
 .param vin={{vdd/2}}

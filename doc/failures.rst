@@ -25,8 +25,10 @@ Trim DAC still dark in the DC point
   The unit gates of the DAC were charged by the 40 nA master current alone, so the 10 us
   transient that ngspice uses by default for its operating point left the DAC off, and
   every trim code read the same error. The trim readings then ran 300 us. Since the
-  power-up kick (below) the DAC settles within 14 us at every corner and crossing, and the
-  readings run 100 us.
+  power-up kick (below) the DAC settles within 14 us at every corner and crossing. The
+  readings ran 100 us until the CI run of commit 6cbfb9b took 31.4 minutes, and now run
+  50 us. A trim run at tt over the 20 samples gave the same codes and trimmed offsets to
+  within 0.1 uV (0.2923 mV at sample 10).
 
 Transient start with a 1 us step
   Two of 20 mismatch samples stopped with 'timestep too small' on the ibias node when the
