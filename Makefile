@@ -31,8 +31,11 @@ typical:
 .PHONY: layout layout-png
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# The kit's PCell library writes and deletes a fixed file in the temporary folder, so two
+# builds at once (planted faults) race on it; each build gets its own.
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/angle_rail.py
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/angle_rail.py
 
 layout-png: layout
 	$(KLAYOUT) -zz -r layout/picture.py

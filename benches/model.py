@@ -253,7 +253,12 @@ def tester():
 
 # follower loop gain at every comparison level
 
-def loop_deck(levels, device, probes, extra=""):
+def loop_deck(levels, device, probes, checked, extra=""):
+    """Loop gain at every level; an operating point with its state only at the checked ones.
+
+    ngspice's ac takes its own operating point, a transient from zero, so an op before
+    it doubles the time of a level.
+    """
     lines = [f"""
 .param level={levels[0]}
 Vdd vdd 0 {environment_number('SIGNOFF_VDD')}
@@ -268,64 +273,59 @@ Cload out 0 {CLOAD}
 {OPTIONS}
 .control"""]
     for index, level in enumerate(levels):
-        lines += [f"alterparam level = {level:.6f}", "reset", "op",
-                  f"let state = vector({len(probes) + 2})",
-                  "let state[0] = v(out)"]
-        lines += [f"let state[{n + 1}] = v({node})" for n, node in enumerate(probes)]
-        lines += [f"let state[{len(probes) + 1}] = -i(Vdd)",
-                  f'echo "level {index} {level:.6f} $&state"',
-                  "ac dec 20 20k 10meg", "let gain = -v(out)/v(inm)",
-                  f"wrdata loop_{index} gain"]
+        lines += [f"alterparam level = {level:.6f}", "reset"]
+        if index in checked:
+            lines += ["op", f"let state = vector({len(probes) + 2})", "let state[0] = v(out)"]
+            lines += [f"let state[{n + 1}] = v({node})" for n, node in enumerate(probes)]
+            lines += [f"let state[{len(probes) + 1}] = -i(Vdd)",
+                      f'echo "level {index} {level:.6f} $&state"']
+        lines += ["ac dec 20 20k 10meg", "let gain = -v(out)/v(inm)", f"wrdata loop_{index} gain"]
     lines.append(".endc")
     return "\n".join(lines)
 
 
-def loop_figures(folder, log, levels, with_state):
-    tags = [row for row in log.splitlines() if row.strip().strip('"').startswith("level ")]
-    parsed = []
-    for line in tags:
-        words = line.strip().strip('"').split()
-        try:
-            parsed.append([float(word) for word in words[1:]])
-        except ValueError:
-            raise MeasurementError(f"unreadable level line {line.strip()!r}") from None
-    if len(parsed) != len(levels):
-        raise MeasurementError(f"{folder}: {len(parsed)} level lines for {len(levels)} levels")
-
-    ugf, pm, supply, states = [], [], [], []
-    for index, (row, level) in enumerate(zip(parsed, levels)):
-        out = row[2]
+def loop_figures(folder, log, levels, checked, probes):
+    """UGF and phase margin at every level, and the state at each checked level."""
+    states = {}
+    for values in rows(log, "level", len(probes) + 4) if checked else []:
+        index, level, out = int(values[0]), values[1], values[2]
+        if index not in checked or abs(level - levels[index]) > 1e-6:
+            raise MeasurementError(f"{folder}: level line {index} at {level} V was not asked for")
         if abs(out - level) > 10e-3:
             raise MeasurementError(
                 f"{folder}: level {level:.3f} V, output at {out:.4f} V: not following")
+        states[index] = dict(zip(STATE_NODES, values[3:3 + len(probes)]), supply=values[-1])
+    if sorted(states) != sorted(checked):
+        raise MeasurementError(f"{folder}: {len(states)} level lines for {len(checked)} checked")
+
+    ugf, pm = [], []
+    for index in range(len(levels)):
         freq, gain = read_complex_sweep(folder / f"loop_{index}")
         unity, margin = unity_gain(freq, gain)
         ugf.append(unity)
         pm.append(margin)
-        supply.append(row[-1])
-        if with_state:
-            states.append(dict(zip(STATE_NODES, row[3:3 + len(STATE_NODES)])))
-    return np.array(ugf), np.array(pm), np.array(supply), states
+    return np.array(ugf), np.array(pm), states
 
 
 def transistor_loop(levels):
     netlist = Path(setting("SIGNOFF_NETLIST")).read_text(errors="replace")
     probes = [probe(netlist, node) for node in STATE_NODES]
     device = "Xdut vdd 0 inp inm out ibias trim trim trim trim trim trim angle_rail"
-    folder, log = simulate("transistors", loop_deck(levels, device, probes))
-    ugf, pm, supply, states = loop_figures(folder, log, levels, True)
 
     # a dark floating source or both switches on would show at mid-supply
     mid = int(np.argmin(np.abs(levels - environment_number("SIGNOFF_VDD") / 2)))
+    folder, log = simulate("transistors", loop_deck(levels, device, probes, [mid]))
+    ugf, pm, states = loop_figures(folder, log, levels, [mid], probes)
     check_running(states[mid], environment_number("SIGNOFF_TEMP"), f"level {levels[mid]:.2f} V")
-    return ugf, pm, supply[mid]
+    return ugf, pm, states[mid]["supply"]
 
 
 def model_loop(levels, card):
     device = "Ndut vdd 0 inp inm out ibias trim trim trim trim trim trim armodel"
-    folder, log = simulate("model", loop_deck(levels, device, [], card), circuit=False,
-                           model=True)
-    ugf, pm, _, _ = loop_figures(folder, log, levels, False)
+    checked = list(range(len(levels)))
+    folder, log = simulate("model", loop_deck(levels, device, [], checked, card),
+                           circuit=False, model=True)
+    ugf, pm, _ = loop_figures(folder, log, levels, checked, [])
     return ugf, pm
 
 

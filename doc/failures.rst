@@ -121,3 +121,11 @@ Swing against load from DC points
   reads the last 5 us, as the swing bench does, which gives the swing bench's 2.72 mV at
   tt when sourcing 50 uA. Whether the circuit can reach the 1.65 V state in time was not
   checked.
+
+Two layout builds at once
+  The CI run of commit 5750a48 failed the mirror_one_to_two fault because its build did:
+  the kit's PCell library writes a preprocessed module to a fixed name in the temporary
+  folder and deletes it after loading, and the two planted faults built their layouts at
+  the same time (FileNotFoundError on bondpad_code_pre.py). The run of 6cbfb9b had passed
+  the same two builds by luck. ``make layout`` now gives KLayout its own temporary folder
+  under build/.
