@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import fnmatch
 import statistics
 import sys
 import tomllib
@@ -14,8 +15,12 @@ CONFIGS = [
     ("angle_rail_layout", ["signoff/angle_rail_layout.limits.toml",
                            "signoff/angle_rail_layout.toml"]),
 ]
+# The model row's figure compares the model with the extracted macro; every other row
+# of the models configuration simulates the extraction, which signoff calls configured
+# once the model bench lists its blocks.
 SOURCES = {"schematic": "schematic", "layout": "extracted", "extracted": "extracted",
-           "configured": "model against the extracted macro"}
+           "configured": "extracted"}
+MODEL_ROWS = {"model_agreement": "model against the extracted macro"}
 
 
 class TableError(Exception):
@@ -67,7 +72,8 @@ def limit_text(row):
 
 
 def status(row, figures, config, pending):
-    if f"{config}:spec:{row['name']}" in pending:
+    key = f"{config}:spec:{row['name']}"
+    if any(fnmatch.fnmatchcase(key, pattern) for pattern in pending):
         return "pending"
     if not figures:
         return "not measured"
@@ -101,7 +107,7 @@ def table(values_by_config, run):
                 cells = [f"{min(numbers):.4g}",
                          f"{statistics.median(typical):.4g}" if typical else "",
                          f"{max(numbers):.4g}", row.get("unit", ""), worst[0],
-                         SOURCES.get(worst[2], worst[2])]
+                         MODEL_ROWS.get(row["name"], SOURCES.get(worst[2], worst[2]))]
             else:
                 cells = ["", "", "", row.get("unit", ""), "", ""]
             lines += [f"   * - {row.get('about', row['name'])}", f"     - {limit_text(row)}"]

@@ -54,15 +54,16 @@ Normal operation
 
 Connect inm to out at the load, feed 2 uA into ibias and hold the trim pins at the code
 found by the tester procedure. The output follows inp within the follower error of the
-table and settles a 1 V step to 1 mV within its settling figure. The model bench at tt
-(``signoff sim`` of commit 7d21927) puts the slew at 1.58 V/us each way while both pairs
-work. After power-up the buffer, its floating current source and the trim DAC are running
+table and settles a 1 V step to 1 mV within its settling figure. In the CI run of commit
+b41dabe the model bench put the slew at 1.37 V/us (ss_hot) to 1.81 V/us (ff_cold) while
+both pairs work, 1.58 V/us at tt. After power-up the buffer, its floating current source and the trim DAC are running
 within the start-up figure of the table.
 
 The tester procedure reads the output error at mid-supply for code 0, takes the sign from
 it, finds the magnitude by successive approximation and checks the neighbouring codes. An
 offset beyond the 31-step full scale is reported as out of range with the full-scale code.
-The same model bench run read a step of 0.575 mV for each sign at tt. The procedure is ``anglerail.trim.search``, which takes a function that sets a code
+The same run read a trim step of 0.575 mV at tt, 0.51 mV at ff_cold and 0.64 mV at
+ss_hot, equal for both signs within 0.1 uV. The procedure is ``anglerail.trim.search``, which takes a function that sets a code
 and returns the measured error in volts.
 
 Figures
@@ -158,8 +159,10 @@ runs and writes it as ``angle_rail.model`` in its run folder. Its parameters are
      - the macro's operating point at mid-supply
 
 The model does not show the floating-current limit on one slew direction near a rail, the
-summing mirror's doublet (its phase margin read up to 8.9 degrees high at tt in the run
-above), noise or supply rejection. It serves for loop settling and for long records that the transistors
+summing mirror's doublet (its phase margin reads 7.9 to 9.9 degrees high over the five
+corners in that run), noise or supply rejection. Its unity-gain frequency reads 3 to 9% high
+between the end levels and up to 12.9% high at the levels 0.1 V from a rail, where the
+output devices leave saturation and the second pole moves in. It serves for loop settling and for long records that the transistors
 would take hours to run.
 
 Views

@@ -33,19 +33,22 @@ nets and tracks: 180.6 by 165.8 um, 29,943 um2, DRC clean and LVS matched.
 
 ## Results
 
-Every figure below comes from the extracted layout (C only), simulated by
-`signoff run signoff/angle_rail.toml` in the CI run of commit a6e3891 on 2026-12-25: five
-corners, 20 mismatch samples where a row has samples. The specification asks for the loop
-rows on the extracted layout and for the others on the schematic or the transistors; the
-extraction holds every device of the schematic and its wiring, so it is used for all of them.
-No model exists yet.
+Every figure below comes from `.ci/run` on a clean clone of commit b41dabe on 2026-12-25,
+which ran `signoff run` on both configurations in 28.2 minutes: five corners, 20 mismatch
+samples where a row has samples. Every transistor figure is of the extracted layout (C only).
+The specification asks for the loop rows on the extracted layout and for the others on the
+schematic or the transistors; the extraction holds every device of the schematic and its
+wiring, so it is used for all of them. The model row compares the Verilog-A model, fitted
+from the model bench's own block runs, with the extracted macro. `signoff/angle_rail.toml`
+ends SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) has the least, typical and greatest
+figure of each row, and the curves.
 
 | Row | Specification's limit | Worst figure | Where | View |
 |---|---|---|---|---|
 | Supply current, input at mid-supply | at most 50 uA | 40.08 uA | tt | extracted |
-| Unity-gain frequency, least | at least 500 kHz | 692.7 kHz | ss_hot | extracted |
-| UGF ratio, 0.1 V to VDD-0.1 V | at most 1.6 | 1.193 | ff_hot | extracted |
-| Phase margin, least | at least 50 deg | 64.08 deg | ff_hot | extracted |
+| Unity-gain frequency, least | at least 500 kHz | 692.6 kHz | ss_hot | extracted |
+| UGF ratio, 0.1 V to VDD-0.1 V | at most 1.6 | 1.192 | ff_hot | extracted |
+| Phase margin, least | at least 50 deg | 64.07 deg | ff_hot | extracted |
 | Offset after trim | at most 0.5 mV | 0.292 mV | tt sample 10 | extracted |
 | Offset before trim (reported) | none | 5.27 mV | tt, 20 samples | extracted |
 | Settling of a 1 V step to 1 mV | at most 8 us | 1.275 us | ss_hot | extracted |
@@ -54,21 +57,26 @@ No model exists yet.
 | Follower error, typical corner | at most 2 mV | 0.196 mV | tt | extracted |
 | Follower error, every corner | at most 5 mV | 0.375 mV | ff_hot | extracted |
 | Start-up, code 0 and full scale | at most 50 us | 14.6 us | ff_hot, 10 us ramp | extracted |
-| Model against transistors, UGF | at most 15 % | not built | | |
+| Model against transistors, UGF | at most 15 % | 12.95 % | ff_hot, 3.5 V level | model and extracted |
 | Trimmed offset drift, -40 to 85 C (stretch) | at most 1 mV | 0.206 mV | tt sample 18 | extracted |
 | Offset step at the handover (stretch) | at most 2 mV | 2.36 mV, missed | tt sample 10 | extracted |
 | Brown-out release (own row) | at most 2.8 V | 2.778 V | ss_hot | extracted |
 
 The same CI run passes DRC, LVS and the follower row on the extracted macro alone in
-`signoff/angle_rail_layout.toml`, and catches both planted faults: a start-up sense device
-drawn with its source on the gate it senses (schematic and layout alike) fails the startup
-row, and the P input pair drawn in a vdd well fails LVS. Our own count of LU.b and the
-wide-metal spacing rules (`layout/rules.py`) finds no violation; signoff cannot take it as a
-bench yet, which `signoff/pending` explains. The crossing corners (sf, fs, fast and hot at
-3.0 V, slow and cold at 3.6 V, passives against transistors) are run outside CI by
-`make crossings`, which writes `doc/crossings.rst`. Its run of 2026-12-25 on the extraction
-met every row at every crossing, with the least phase margin 63.9 deg (ff, 3.0 V, 85 C) and
-the highest brown-out release 2.726 V (ss and hot with the passives at bcs).
+`signoff/angle_rail_layout.toml`, and catches the three planted faults. A start-up sense
+device drawn with its source on the gate it senses fails the startup row. The three output
+units of M10 drawn onto their own diode's drain fail the UGF ratio at every corner (2.19 to
+2.354), and the model bench follows them: run at tt on the patched commit 7d21927, its gm table
+at 0.1 V fell from 15.8 to 7.7 uS.
+The P input pair drawn in a vdd well fails LVS. Both circuit faults are patched into the
+schematic and the layout alike. Our own count of LU.b and the wide-metal spacing rules
+(`layout/rules.py`) finds no violation; signoff cannot take it as a bench yet, which
+`signoff/pending` explains, so that configuration ends SIGNOFF OPEN. The crossing corners
+(sf, fs, fast and hot at 3.0 V, slow and cold at 3.6 V, passives against transistors) are
+run outside CI by `make crossings`, which writes `doc/crossings.rst`. Its run of 2026-12-25
+on the extraction met every row at every crossing, with the least phase margin 63.9 deg
+(ff, 3.0 V, 85 C) and the highest brown-out release 2.726 V (ss and hot with the passives at
+bcs).
 
 What is not built or not met yet stands in `signoff/pending`, which `make check` prints.
 
