@@ -417,13 +417,21 @@ CURVES = {
 DEFAULT = ("step", "swing_load", "noise", "psrr")
 
 
-def make(curve, commit, day, doc=DOC):
+def make(curve, commit, day, doc=DOC, model_runs=None, model_source=None):
     maker, about, corners, source = CURVES[curve]
+    options = {}
+    if curve == "ugf_pm":
+        model_runs = Path(model_runs or MODEL_RUNS)
+        shown = model_runs.relative_to(ROOT) if model_runs.is_relative_to(ROOT) else model_runs
+        source = f"{shown}/CORNER/levels.csv"
+        if model_source:
+            source += f", from {model_source}"
+        options["model_runs"] = model_runs
     record = Record(curve, about, corners, source, commit, day,
                     header="Sample" if curve == "offset_trim" else "Corner")
     picture = doc / f"{curve}.png"
     try:
-        maker(record, doc)
+        maker(record, doc, **options)
     except (CurveError, MeasurementError) as exc:
         # A picture left from an earlier run would sit beside a record that says failed.
         record.error = str(exc)
@@ -505,14 +513,6 @@ def main(argv=None):
     parser.add_argument("--model-source", metavar="TEXT",
                         help="the run that left those files, for the record")
     args = parser.parse_args(argv)
-    if args.model_runs or args.model_source:
-        global MODEL_RUNS
-        maker, about, corners, source = CURVES["ugf_pm"]
-        MODEL_RUNS = args.model_runs or MODEL_RUNS
-        source = f"{MODEL_RUNS.relative_to(ROOT) if MODEL_RUNS.is_relative_to(ROOT) else MODEL_RUNS}/CORNER/levels.csv"
-        if args.model_source:
-            source = f"{source}, from {args.model_source}"
-        CURVES["ugf_pm"] = (maker, about, corners, source)
     unknown = [curve for curve in args.curves if curve not in CURVES]
     if unknown:
         parser.error(f"no curve named {', '.join(unknown)}")
@@ -520,7 +520,8 @@ def main(argv=None):
     commit, day = git_state(), date.today().isoformat()
     records = {}
     for curve in args.curves or DEFAULT:
-        records[curve] = make(curve, commit, day)
+        records[curve] = make(curve, commit, day, model_runs=args.model_runs,
+                              model_source=args.model_source)
         state = f"failed: {records[curve].error}" if records[curve].error else "made"
         print(f"{curve}: {state}", flush=True)
     write_record(records)

@@ -78,7 +78,7 @@ def state_lines(netlist):
     return "\n".join(lines)
 
 
-def _setting(name):
+def setting(name):
     value = os.environ.get(name)
     if not value:
         raise MeasurementError(f"{name} is not set; run this through signoff")
@@ -88,22 +88,25 @@ def _setting(name):
     return path
 
 
-def _spiceinit(folder, optran):
+def spiceinit(folder, optran=None, extra_osdi=()):
+    """The kit's OSDI models, any others given, and the start transient, for decks in folder."""
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    models = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
-    missing = [name for name in models if not (osdi / f"{name}.osdi").is_file()]
+    files = [osdi / f"{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    files += [Path(path) for path in extra_osdi]
+    missing = [str(path) for path in files if not path.is_file()]
     if missing:
-        raise MeasurementError(f"{osdi} lacks {', '.join(missing)}.osdi")
-    lines = SPICEINIT + "".join(f"osdi {osdi / name}.osdi\n" for name in models)
-    lines += optran + "\n"
+        raise MeasurementError(f"missing {', '.join(missing)}")
+    lines = SPICEINIT + "".join(f"osdi {path}\n" for path in files)
+    if optran:
+        lines += optran + "\n"
     (folder / ".spiceinit").write_text(lines)
 
 
 def read_error(code, name, temp=None):
     """Output error in volts at mid-supply for one trim code, one DC point."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header = _setting("SIGNOFF_HEADER")
-    netlist = _setting("SIGNOFF_NETLIST")
+    header = setting("SIGNOFF_HEADER")
+    netlist = setting("SIGNOFF_NETLIST")
     environment_number("SIGNOFF_VDD")
 
     bits = {f"b{bit}": code >> bit & 1 for bit in range(6)}
@@ -118,7 +121,7 @@ def read_error(code, name, temp=None):
 
     log_path = folder / f"{name}.log"
     for optran in OPTRAN:
-        _spiceinit(folder, optran)
+        spiceinit(folder, optran)
         with open(log_path, "w") as log:
             done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                                   stdout=log, stderr=subprocess.STDOUT)

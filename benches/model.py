@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from bench_io import ROOT, STATE_NODES, check_running, environment_number, run, run_dir
-from dc_readings import probe, read_error
+from dc_readings import probe, read_error, setting, spiceinit
 from anglerail import model as fit
 from anglerail.errors import MeasurementError
 from anglerail.loopgain import unity_gain
@@ -17,7 +17,6 @@ from anglerail.spiceio import read_complex_sweep, read_wrdata
 from anglerail.trim import search
 
 OSDI = ROOT / "build/model/angle_rail.osdi"
-KIT_MODELS = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 
 # The output stage is biased at the architecture's quiescent current for M25 and M26;
 # in the macro the class-AB control sets it.
@@ -33,27 +32,13 @@ OPTIONS = """.option noopiter gminsteps=0 srcsteps=0
 OPTRAN = "optran 0 0 0 50n 10u 0"
 
 
-def spiceinit(folder, model=False, optran=True):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    files = [osdi / f"{name}.osdi" for name in KIT_MODELS]
-    if model:
-        files.append(OSDI)
-    missing = [str(path) for path in files if not path.is_file()]
-    if missing:
-        hint = "; run make model" if OSDI in map(Path, missing) else ""
-        raise MeasurementError(f"missing {', '.join(missing)}{hint}")
-    lines = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in files]
-    if optran:
-        lines.append(OPTRAN)
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def simulate(name, body, circuit=True, model=False, optran=True):
     """Run one deck in its own folder; return the folder and the log."""
     folder = run_dir() / name
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder, model, optran)
+    if model and not OSDI.is_file():
+        raise MeasurementError(f"{OSDI} is missing; run make model")
+    spiceinit(folder, OPTRAN if optran else None, [OSDI] if model else [])
     deck = [f"* angle-rail model bench: {name}"]
     if circuit:
         deck += [f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}"]
@@ -71,13 +56,6 @@ def simulate(name, body, circuit=True, model=False, optran=True):
             if re.search(r"\berror\b", line, re.IGNORECASE):
                 raise MeasurementError(f"{path}: {line.strip()}")
     return folder, text
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value or not Path(value).is_file():
-        raise MeasurementError(f"{name} does not name a file; run this through signoff")
-    return value
 
 
 def rows(log, tag, count):
