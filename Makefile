@@ -66,7 +66,7 @@ test:
 signoff: layout model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-# our own LU.b and wide-metal counts on the built GDS; its signoff rows wait on a tool fix
+# our own LU.b and wide-metal counts on the built GDS; any violation fails make check
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/angle_rail.gds --cell angle_rail --strict
 

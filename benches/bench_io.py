@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -139,6 +140,39 @@ def check_running(v, temp, where):
         readings = ", ".join(f"{name} {v[name]:.4f}" for name in STATE_NODES)
         raise MeasurementError(
             f"{where}: not in the running state ({', '.join(failed)}); nodes {readings} V")
+
+
+_ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
+
+
+def analysis_seconds(log):
+    """ngspice's own CPU time, summed over every `rusage time` line of the run.
+
+    Its analysis time is processor time (getrusage) and restarts at each reset, so a deck
+    prints it before every reset and once at the end.
+    """
+    found = _ANALYSIS_TIME.findall(log)
+    if not found:
+        raise MeasurementError("run.log prints no analysis time; the deck lacks rusage time")
+    try:
+        seconds = [float(value) for value in found]
+    except ValueError:
+        raise MeasurementError(f"run.log prints an unreadable analysis time in {found}") from None
+    if not all(math.isfinite(value) and value >= 0 for value in seconds):
+        raise MeasurementError(f"run.log prints an analysis time out of range in {found}")
+    return sum(seconds)
+
+
+def print_cpu(folder):
+    log = (folder / "run.log").read_text(errors="replace")
+    print(f"cpu_s = {analysis_seconds(log):.4g}")
+
+
+def print_command_cpu():
+    """User CPU time of a command bench and every ngspice run it started."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + children.ru_utime:.4g}")
 
 
 def run(main):

@@ -19,5 +19,6 @@ save v(vdd) v(ibias) v(xdut.bp_tail) v(xdut.xinput.swl) v(xdut.xinput.swh)
 tran 1u 3.1m 0 0.25u uic
 wrdata brownout v(vdd) v(ibias) v(xdut.bp_tail) v(xdut.xinput.swl) v(xdut.xinput.swh)
 echo "ramp_s = 1e-3"
+rusage time
 .endc
 .end

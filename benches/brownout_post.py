@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from bench_io import environment_number, printed, read_vectors, run, run_dir, tails_at_it
+from bench_io import (
+    environment_number, print_cpu, printed, read_vectors, run, run_dir, tails_at_it)
 from anglerail.errors import MeasurementError
 
 NAMES = ("vdd", "ibias", "bp_tail", "swl", "swh")
@@ -43,6 +44,7 @@ def main():
     print(f"release_after_dip_v = {release_again:.4g}")
     print(f"dropout_v = {dropout:.4g}")
     print(f"release_v = {max(release_first, release_again):.4g}")
+    print_cpu(run_dir())
 
 
 if __name__ == "__main__":

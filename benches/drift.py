@@ -2,7 +2,7 @@
 
 from functools import lru_cache
 
-from bench_io import run
+from bench_io import print_command_cpu, run
 from dc_readings import read_error
 from anglerail.trim import search
 from trim import POLARITY
@@ -28,6 +28,7 @@ def main():
     print(f"offset_trimmed_27c_mv = {result.trimmed * 1e3:.4g}")
     print(f"trim_code = {result.code}")
     print(f"offset_shift_mv = {max(abs(shift) for shift in shifts) * 1e3:.4g}")
+    print_command_cpu()
 
 
 if __name__ == "__main__":

@@ -48,5 +48,6 @@ echo "dwell_s = $&dwell"
 save v(src) v(out)
 tran 20n $&stop_time 0 100n
 wrdata follow v(src) v(out)
+rusage time
 .endc
 .end

@@ -1,6 +1,6 @@
 """Follower error at the end of every stair, on the way up and on the way down."""
 
-from bench_io import run, run_dir, stair_errors
+from bench_io import print_cpu, run, run_dir, stair_errors
 from anglerail.offset import worst_magnitude
 
 
@@ -17,6 +17,7 @@ def main():
     print("level_v error_up_mv error_down_mv")
     for level, e_up, e_down in zip(levels[:top + 1], up, down[::-1]):
         print(f"  {level:.2f} {e_up * 1e3:.3f} {e_down * 1e3:.3f}")
+    print_cpu(run_dir())
 
 
 if __name__ == "__main__":

@@ -35,5 +35,6 @@ echo "dwell_s = $&dwell"
 save v(src) v(out)
 tran 20n $&stop_time 0 100n
 wrdata handover v(src) v(out)
+rusage time
 .endc
 .end

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from bench_io import environment_number, run, run_dir, stair_errors
+from bench_io import environment_number, print_cpu, run, run_dir, stair_errors
 from anglerail.offset import step_across
 
 
@@ -14,6 +14,7 @@ def main():
     print(f"offset_low_mv = {errors[0] * 1e3:.4g}")
     print(f"offset_mid_mv = {errors[int(np.argmin(np.abs(levels - mid)))] * 1e3:.4g}")
     print(f"offset_high_mv = {errors[-1] * 1e3:.4g}")
+    print_cpu(run_dir())
 
 
 if __name__ == "__main__":

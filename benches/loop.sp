@@ -16,8 +16,10 @@ Vinj inm out dc 0 ac 1
 Cload out 0 20p
 
 * Every DC point comes from a transient from zero with the sources on, like a power-up.
-* Newton and gmin stepping stall for minutes at the cold corners.
-.option noopiter gminsteps=0 srcsteps=0
+* Newton and gmin stepping stall for minutes at the cold corners. The ac takes that point
+* itself and keeps it as a plot of its own, so the state is read there and no separate
+* op runs the start a second time.
+.option noopiter gminsteps=0 srcsteps=0 keepopinfo
 
 .control
 * a 50 ns start step: the default one stalled on ibias at ff_hot and at ff, -40 C, passives wcs
@@ -27,7 +29,10 @@ let index = 0
 while level < vdd_level - 0.1 + 1e-6
   alterparam level = $&level
   reset
-  op
+  ac dec 20 0.01 100meg
+  let gain = -v(out)/v(inm)
+  wrdata loop_$&index gain
+  setplot previous
   let state = vector(10)
   let state[0] = v(out)
   let state[1] = v(ibias)
@@ -40,9 +45,7 @@ while level < vdd_level - 0.1 + 1e-6
   let state[8] = v(xdut.xinput.swl)
   let state[9] = v(xdut.xinput.swh)
   echo "level $&index $&level $&state"
-  ac dec 20 0.01 100meg
-  let gain = -v(out)/v(inm)
-  wrdata loop_$&index gain
+  rusage time
   let level = level + 0.05
   let index = index + 1
 end

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from bench_io import STATE_NODES, check_running, environment_number, run, run_dir
+from bench_io import STATE_NODES, check_running, environment_number, print_cpu, run, run_dir
 from anglerail.errors import MeasurementError
 from anglerail.loopgain import unity_gain, worst_over_levels
 from anglerail.spiceio import read_complex_sweep
@@ -82,6 +82,7 @@ def main():
         print("  {:.2f} {:.1f} {:.1f} {:.3f} {:.3f} {:.2f} {:.2f}".format(
             level, unity / 1e3, margin, vdd - v["swl"], v["swh"],
             (v["fa"] - v["sf1"]) * 1e3, (v["fb"] - v["sf3"]) * 1e3))
+    print_cpu(run_dir())
 
 
 if __name__ == "__main__":

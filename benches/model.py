@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bench_io import ROOT, STATE_NODES, check_running, environment_number, run, run_dir
+from bench_io import (
+    ROOT, STATE_NODES, check_running, environment_number, print_command_cpu, run, run_dir)
 from dc_readings import probe, read_error, setting, spiceinit
 from anglerail import model as fit
 from anglerail.errors import MeasurementError
@@ -364,6 +365,7 @@ def main():
     print(f"model_pm_min_deg = {pm_m.min():.4g}")
     print(f"transistor_ugf_min_khz = {ugf_t.min() / 1e3:.4g}")
     print(f"transistor_pm_min_deg = {pm_t.min():.4g}")
+    print_command_cpu()
 
 
 if __name__ == "__main__":

@@ -17,5 +17,6 @@ Cload out 0 20p
 save v(src) v(out)
 tran 10n 60u 0 20n
 wrdata settle v(src) v(out)
+rusage time
 .endc
 .end

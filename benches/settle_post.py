@@ -1,6 +1,6 @@
 """Settling and slew of the rising and falling steps."""
 
-from bench_io import read_vectors, run, run_dir
+from bench_io import print_cpu, read_vectors, run, run_dir
 from anglerail.errors import MeasurementError
 from anglerail.settling import settling_time, slew_rate
 
@@ -29,6 +29,7 @@ def main():
     print(f"settle_fall_us = {fall_time * 1e6:.4g}")
     print(f"slew_rise_v_per_us = {rise_slew * 1e-6:.4g}")
     print(f"slew_fall_v_per_us = {fall_slew * 1e-6:.4g}")
+    print_cpu(run_dir())
 
 
 if __name__ == "__main__":

@@ -39,6 +39,7 @@ while bits < 2
   let stop_time = ramp_time + 100u + 400u * bits
   tran $&max_step $&stop_time uic
   wrdata startup_$&bits v(vdd) v(src) v(out) v(ibias) v(xdut.bp_tail) v(xdut.xsumming.fa) v(xdut.xsumming.sf1) v(xdut.xsumming.fb) v(xdut.xsumming.sf3) v(xdut.xsumming.su) v(xdut.xinput.swl) v(xdut.xinput.swh) v(xdut.xtrim.unit_gate)
+  rusage time
   let bits = bits + 1
 end
 echo "ramp_time = $&ramp_time"

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from bench_io import environment_number, read_vectors, run, run_dir, running_state
+from bench_io import environment_number, print_cpu, read_vectors, run, run_dir, running_state
 from anglerail.settling import held_from
 
 NAMES = ("vdd", "src", "out", "ibias", "bp_tail", "fa", "sf1", "fb", "sf3", "su",
@@ -63,6 +63,7 @@ def main():
         print("full scale: the trim DAC is dark")
         worst = max(worst, t[-1] - ramp)
     print(f"settled_us = {worst * 1e6:.4g}")
+    print_cpu(run_dir())
 
 
 if __name__ == "__main__":

@@ -37,5 +37,6 @@ let state[6] = v(xdut.xsumming.su)[last]
 let state[7] = v(xdut.xinput.swl)[last]
 let state[8] = v(xdut.xinput.swh)[last]
 echo "state $&state"
+rusage time
 .endc
 .end

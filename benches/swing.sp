@@ -25,5 +25,6 @@ let headroom_high = (vdd_level - out_high) * 1e3
 let headroom_low = out_low * 1e3
 echo "headroom_high_mv = $&headroom_high"
 echo "headroom_low_mv = $&headroom_low"
+rusage time
 .endc
 .end

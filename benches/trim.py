@@ -2,7 +2,7 @@
 
 from functools import lru_cache
 
-from bench_io import run
+from bench_io import print_command_cpu, run
 from dc_readings import read_error
 from anglerail.trim import search
 
@@ -29,6 +29,7 @@ def main():
     print(f"step_mv = {min(spans) / FULL_SCALE * 1e3:.4g}")
     print(f"step_max_mv = {max(spans) / FULL_SCALE * 1e3:.4g}")
     print(f"range_mv = {min(spans) * 1e3:.4g}")
+    print_command_cpu()
 
 
 if __name__ == "__main__":

@@ -129,3 +129,15 @@ Two layout builds at once
   the same time (FileNotFoundError on bondpad_code_pre.py). The run of 6cbfb9b had passed
   the same two builds by luck. ``make layout`` now gives KLayout its own temporary folder
   under build/.
+
+Tool notes
+----------
+
+These are faults of the tools that we met while building the macro. They are not design
+failures, and none of them stands in the way of a figure.
+
+Extraction that did not end
+  On a copy of the GDS with every Metal2 track cut at one x position, ``signoff extract``
+  left Magic running for more than 15 minutes, until its process was stopped. A layout
+  fault that opens many nets may therefore hang the run rather than fail it. The planted
+  layout fault (the P pair's well on vdd) fails LVS in seconds.

@@ -7,8 +7,8 @@ import pytest
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
 
-from bench_io import (check_running, printed, read_vectors, running_state,  # noqa: E402
-                      state_line, switch_margin, tails_at_it)
+from bench_io import (analysis_seconds, check_running, printed, read_vectors,  # noqa: E402
+                      running_state, state_line, switch_margin, tails_at_it)
 from dc_readings import probe  # noqa: E402
 from loop_post import level_lines  # noqa: E402
 from anglerail.errors import MeasurementError  # noqa: E402
@@ -176,3 +176,20 @@ def test_dac_lit_needs_a_full_scale_shift_either_way():
     assert dac_lit(1.6674, 1.65)
     assert not dac_lit(1.65, 1.6549)
     assert not dac_lit(1.65, 1.65)
+
+
+def test_analysis_seconds_sums_every_reset():
+    log = ("Total analysis time (seconds) = 2.5\nlevel 0\n"
+           "Total analysis time (seconds) = 1.25\nTotal elapsed time (seconds) = 9\n")
+    assert analysis_seconds(log) == 3.75
+
+
+def test_analysis_seconds_missing():
+    with pytest.raises(MeasurementError, match="no analysis time"):
+        analysis_seconds("Total elapsed time (seconds) = 9\n")
+
+
+@pytest.mark.parametrize("value", ["nan", "-1", "2,5"])
+def test_analysis_seconds_garbled(value):
+    with pytest.raises(MeasurementError, match="analysis time"):
+        analysis_seconds(f"Total analysis time (seconds) = {value}\n")

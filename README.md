@@ -70,8 +70,9 @@ units of M10 drawn onto their own diode's drain fail the UGF ratio at every corn
 at 0.1 V fell from 15.8 to 7.7 uS.
 The P input pair drawn in a vdd well fails LVS. Both circuit faults are patched into the
 schematic and the layout alike. Our own count of LU.b and the wide-metal spacing rules
-(`layout/rules.py`) finds no violation; signoff cannot take it as a bench yet, which
-`signoff/pending` explains, so that configuration ends SIGNOFF OPEN. The crossing corners
+(`layout/rules.py`) is not a figure of the circuit, so it is no signoff row: `make check`
+runs it with `--strict` on the built GDS before the sign-off, and any violation fails CI.
+It finds none. The crossing corners
 (sf, fs, fast and hot at 3.0 V, slow and cold at 3.6 V, passives against transistors) are
 run outside CI by `make crossings`, which writes `doc/crossings.rst`. Its run of 2026-12-25
 on the extraction met every row at every crossing, with the least phase margin 63.9 deg
