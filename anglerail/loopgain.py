@@ -39,6 +39,16 @@ def unity_gain(freq, T):
         raise MeasurementError(f"frequency {freq.min():g} Hz is not positive")
     increasing(freq, "frequency")
 
+    # The follower's loop gain is positive at DC. A negative real part at the lowest
+    # frequency is an open-loop pole in the right half plane: the closed loop can hold
+    # while the gain is high, and its UGF and margin read normally, yet it is only
+    # conditionally stable, so the level fails here.
+    if T[0].real < 0:
+        raise MeasurementError(
+            f"loop gain {T[0]:.4g} at the lowest frequency {freq[0]:.4g} Hz has a negative "
+            "real part: an open-loop pole in the right half plane (or T formed with the "
+            "wrong sign)")
+
     magnitude = np.abs(T)
     if magnitude[0] <= 1:
         raise MeasurementError(

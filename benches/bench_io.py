@@ -112,6 +112,28 @@ def running_state(v, temp):
     return state
 
 
+# Away from mid-supply the summing mirrors carry the input pairs' share of the tails too,
+# so the floating source's gates move off their replicas by design: -94 to +75 mV over the
+# five corners on the extraction (loop bench, signoff sim at each corner, 2026-12-25). A
+# dark or starved source sits hundreds of millivolts off.
+LEVEL_WINDOW = 0.15
+
+
+def level_state(v, temp):
+    """The running state at any input level, where a current switch may take its tail.
+
+    The switches hand the tails over near the rails, so only one tail need be at It, but
+    never neither: both switches on is the latch of the switch mirrors.
+    """
+    tails = tails_at_it(v, temp)
+    return {
+        "floating source, top": np.abs(v["fa"] - v["sf1"]) <= LEVEL_WINDOW,
+        "floating source, bottom": np.abs(v["fb"] - v["sf3"]) <= LEVEL_WINDOW,
+        "start-up branch": v["su"] <= v["fb"] - STARTUP_OFF,
+        "a tail at It": tails["N tail"] | tails["P tail"],
+    }
+
+
 def state_line(log, tag, names):
     """Node voltages echoed as `tag v1 v2 ...` (ngspice may quote the line), once."""
     rows = []
@@ -133,9 +155,14 @@ def state_line(log, tag, names):
     return rows[0]
 
 
-def check_running(v, temp, where):
-    """Raise unless every part of the running state holds (scalar readings)."""
-    failed = [name for name, held in running_state(v, temp).items() if not held]
+def check_running(v, temp, where, any_level=False):
+    """Raise unless every part of the running state holds (scalar readings).
+
+    any_level judges the state that holds at every input level (level_state); otherwise
+    the input is at mid-supply and both tails must be at It.
+    """
+    state = level_state(v, temp) if any_level else running_state(v, temp)
+    failed = [name for name, held in state.items() if not held]
     if failed:
         readings = ", ".join(f"{name} {v[name]:.4f}" for name in STATE_NODES)
         raise MeasurementError(

@@ -41,6 +41,7 @@ def main():
     log = (folder / "run.log").read_text(errors="replace")
     rows = level_lines(log)
     vdd = environment_number("SIGNOFF_VDD")
+    temp = environment_number("SIGNOFF_TEMP")
 
     levels, ugf, pm, dc_gain, states = [], [], [], [], []
     for index, level, v in rows:
@@ -48,18 +49,21 @@ def main():
         if abs(v["out"] - level) > 10e-3:
             raise MeasurementError(
                 f"level {level:.3f} V: output at {v['out']:.4f} V, the follower is not following")
+        check_running(v, temp, f"level {level:.3f} V", any_level=True)
         freq, gain = read_complex_sweep(folder / f"loop_{index}")
-        unity, margin = unity_gain(freq, gain)
+        try:
+            unity, margin = unity_gain(freq, gain)
+        except MeasurementError as exc:
+            raise MeasurementError(f"level {level:.3f} V: {exc}") from None
         dc_gain.append(gain[0])
         levels.append(level)
         ugf.append(unity)
         pm.append(margin)
         states.append(v)
 
-    # Both current switches held on at mid-supply, or a dark floating source, would show
-    # on the state nodes there.
+    # At mid-supply both tails must be at It and the floating source on its replicas.
     mid = int(np.argmin(np.abs(np.array(levels) - vdd / 2)))
-    check_running(states[mid], environment_number("SIGNOFF_TEMP"), f"level {levels[mid]:.2f} V")
+    check_running(states[mid], temp, f"level {levels[mid]:.2f} V")
 
     worst = worst_over_levels(levels, ugf, pm)
     print(f"ugf_min_khz = {worst.ugf_min / 1e3:.4g}")
@@ -71,8 +75,6 @@ def main():
     print(f"pm_min_level_v = {worst.pm_min_level:.3g}")
     dc_gain = np.array(dc_gain)
     print(f"dc_gain_min_db = {20 * np.log10(np.abs(dc_gain).min()):.4g}")
-    # a negative DC loop gain is an open-loop pole in the right half plane
-    print(f"dc_gain_negative_levels = {int((dc_gain.real < 0).sum())}")
     top = np.array([v["fa"] - v["sf1"] for v in states])
     bottom = np.array([v["fb"] - v["sf3"] for v in states])
     print(f"fa_sf1_max_mv = {np.abs(top).max() * 1e3:.4g}")

@@ -18,10 +18,19 @@ UNIT_GATE_TOL = 2e-3
 # code 0 has a dark DAC, however well it settled.
 DAC_LIT = 10e-3
 
+# At code 0 the output must end where a follower does: within the follow rows' 5 mV of
+# the input. A run that settles elsewhere has not started up.
+FOLLOW_ERROR = 5e-3
+
 
 def dac_lit(out_zero, out_full):
     """Whether the full-scale run ended a full-scale shift away from the code-0 run."""
     return abs(out_full - out_zero) >= DAC_LIT
+
+
+def follows(error):
+    """Whether the code-0 run ended with the output following its input."""
+    return abs(error) <= FOLLOW_ERROR
 
 
 def conditions(v):
@@ -39,7 +48,7 @@ def conditions(v):
 def main():
     ramp = environment_number("SIGNOFF_RAMP_S")
     worst = 0.0
-    final = []
+    final, errors = [], []
     for index, code in enumerate(CODES):
         t, vectors = read_vectors(run_dir() / f"startup_{index}", len(NAMES))
         v = dict(zip(NAMES, vectors))
@@ -53,12 +62,16 @@ def main():
         for name, state in held.items():
             if not state[-1]:
                 print(f"{code}: not settled at the end: {name}")
-        print(f"final_error_{tag}_mv = {(v['out'][-1] - v['src'][-1]) * 1e3:.4g}")
+        errors.append(v["out"][-1] - v["src"][-1])
+        print(f"final_error_{tag}_mv = {errors[-1] * 1e3:.4g}")
         print(f"final_fa_sf1_{tag}_mv = {(v['fa'][-1] - v['sf1'][-1]) * 1e3:.4g}")
         print(f"final_fb_sf3_{tag}_mv = {(v['fb'][-1] - v['sf3'][-1]) * 1e3:.4g}")
         print(f"final_unit_gate_{tag}_v = {v['unit_gate'][-1]:.4g}")
 
     print(f"dac_shift_mv = {(final[1] - final[0]) * 1e3:.4g}")
+    if not follows(errors[0]):
+        print("code 0: the output does not follow the input")
+        worst = max(worst, t[-1] - ramp)
     if not dac_lit(*final):
         print("full scale: the trim DAC is dark")
         worst = max(worst, t[-1] - ramp)

@@ -20,7 +20,8 @@ XMS2 stack stack vss vss sg13_hv_nmos w=2u l=4u
 
 * replica of the N input pair
 * A quarter of the pair's W/L at 0.25 uA per side keeps its inversion level. The doubled
-* W and L quarter the offset of the pair against the 24 mV drive, which sets the step.
+* W and L give four times the area, which halves the offset of the pair against the 24 mV
+* drive that sets the step.
 XMRH1 drain_hi gate_hi mid_hi vss sg13_hv_nmos w=2.5u l=16u
 XMRH2 mid_hi gate_hi tail vss sg13_hv_nmos w=2.5u l=16u
 XMRL1 drain_lo gate_lo mid_lo vss sg13_hv_nmos w=2.5u l=16u
@@ -176,7 +177,7 @@ XMI5N trim5_bar trim5 vss vss sg13_hv_nmos w=1u l=1u
 XMI5P trim5_bar trim5 vdd vdd sg13_hv_pmos w=1u l=1u
 
 * magnitude switches
-* A group that is off is parked on vdd, so its units keep their current and need no settling when switched.
+* A group that is off is parked on vdd, so its units keep conducting whatever the code.
 XMW0B group0 trim0_bar sign_bus vdd sg13_hv_pmos w=1u l=1u
 XMW0P group0 trim0 vdd vdd sg13_hv_pmos w=1u l=1u
 XMW1B group1 trim1_bar sign_bus vdd sg13_hv_pmos w=1u l=1u

@@ -51,9 +51,14 @@ Negative DC loop gain at the fast corners
   common mode rises, M19's channel current and its avalanche current fall, so less current
   leaves gp. The operating-point figures put that negative conductance near 20 nS,
   against well under 1 nS of cascode output conductance. M19 now has a cascode M19C whose gate sits one diode
-  above vcn, so M19 sees about 0.7 V. The loop bench prints the number of levels with a
-  negative DC loop gain, and the UGF measurement no longer relies on the phase at the
-  lowest frequency to check the sign of T.
+  above vcn, so M19 sees about 0.7 V. The UGF measurement no longer relies on the phase
+  at the lowest frequency to check the sign of T.
+
+  A level whose loop gain has a negative real part at the lowest frequency now fails the
+  measurement and names the level, where the loop bench used only to count such levels.
+  On a copy of the schematic with M19C removed (``signoff sim`` of the loop_rails bench
+  with ``--schematic``, 2026-12-25, outside CI) the bench stopped at ff_cold on the 0.1 V
+  level (T = -3.08e5 at 10 mHz) and at ff_hot on the 1.8 V level (T = -1.62e5).
 
 Output quiescent current 20 uA instead of 14 uA
   The class-AB stacks were scaled from the output devices by width alone, but M20 runs

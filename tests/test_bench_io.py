@@ -7,8 +7,9 @@ import pytest
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
 
-from bench_io import (analysis_seconds, check_running, printed, read_vectors,  # noqa: E402
-                      running_state, state_line, switch_margin, tails_at_it)
+from bench_io import (analysis_seconds, check_running, level_state,  # noqa: E402
+                      printed, read_vectors, running_state, state_line, switch_margin,
+                      tails_at_it)
 from dc_readings import probe  # noqa: E402
 from loop_post import level_lines  # noqa: E402
 from anglerail.errors import MeasurementError  # noqa: E402
@@ -101,6 +102,31 @@ def test_running_state_on_arrays():
     assert state["start-up branch"].tolist() == [False, True]
 
 
+# the loop bench's state at 3.2 V, tt: the P tail switched into the N pair
+HIGH_RAIL = dict(RUNNING, fa=2.356, sf1=2.440, fb=0.735, sf3=0.767, swl=2.941, swh=0.788)
+
+
+def test_level_state_holds_at_a_rail_where_mid_supply_fails():
+    assert all(level_state(HIGH_RAIL, 27).values())
+    check_running(HIGH_RAIL, 27, "test", any_level=True)
+    with pytest.raises(MeasurementError, match="floating source, top.*N tail"):
+        check_running(HIGH_RAIL, 27, "test")
+
+
+@pytest.mark.parametrize("changes, part", [
+    ({"swl": 2.30}, "a tail at It"),
+    ({"fa": 2.60}, "floating source, top"),
+    ({"fa": 2.28}, "floating source, top"),
+    ({"fb": 0.55, "su": 0.0}, "floating source, bottom"),
+    ({"su": 0.60}, "start-up branch"),
+])
+def test_level_state_names_the_failed_part(changes, part):
+    v = dict(HIGH_RAIL, **changes)
+    assert [name for name, held in level_state(v, 27).items() if not held] == [part]
+    with pytest.raises(MeasurementError, match=part):
+        check_running(v, 27, "test", any_level=True)
+
+
 def test_switch_margin_follows_temperature():
     assert switch_margin(27) == pytest.approx(0.1552, abs=1e-4)
     assert switch_margin(-40) < switch_margin(27) < switch_margin(85)
@@ -176,6 +202,12 @@ def test_dac_lit_needs_a_full_scale_shift_either_way():
     assert dac_lit(1.6674, 1.65)
     assert not dac_lit(1.65, 1.6549)
     assert not dac_lit(1.65, 1.65)
+
+
+def test_code_zero_must_follow_either_way():
+    from startup_post import follows
+    assert follows(0.2e-3) and follows(-4.9e-3)
+    assert not follows(5.1e-3) and not follows(-10e-3)
 
 
 def test_analysis_seconds_sums_every_reset():

@@ -58,24 +58,32 @@ def test_three_pole_unstable_phase_past_180():
 
 
 def right_half_plane(a0, rhp_hz, poles_hz, freq=FREQ):
-    """-a0/(1 - s/p) times left-half-plane poles: negative DC gain, stable when closed."""
+    """-a0/(1 - s/p) times left-half-plane poles: a negative DC gain from a pole at +p."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     return -poles(a0, poles_hz, freq) / (1 - s / (2 * np.pi * rhp_hz))
 
 
-def test_right_half_plane_pole():
-    a0, rhp, p2 = 2.5e5, 4.0, 3e6
-    log_ugf = brentq(
-        lambda x: np.log(abs(right_half_plane(a0, rhp, [p2], [10.0 ** x])[0])), 2, 9,
-        xtol=1e-12)
-    ugf_exact = 10.0 ** log_ugf
-    # angle of -1/(1 - jx) is 180 + atan(x), one turn above the -90 it tends to
-    pm_exact = np.degrees(np.arctan(ugf_exact / rhp)) - np.degrees(np.arctan(ugf_exact / p2))
+def test_right_half_plane_pole_fails():
+    # the case of M19 without its cascode at ff: a pole near 4 Hz, 108 dB at 10 mHz
     freq = np.logspace(-2, 9, 11 * 20 + 1)
-    ugf, pm = unity_gain(freq, right_half_plane(a0, rhp, [p2], freq))
-    assert ugf == pytest.approx(ugf_exact, rel=0.005)
-    assert pm == pytest.approx(pm_exact, abs=0.3)
-    assert 55 < pm < 75
+    with pytest.raises(MeasurementError, match="right half plane"):
+        unity_gain(freq, right_half_plane(2.5e5, 4.0, [3e6], freq))
+
+
+def test_right_half_plane_pole_fails_above_its_frequency_too():
+    # a sweep that starts above the pole still starts with a negative real part
+    freq = np.logspace(2, 9, 7 * 20 + 1)
+    T = right_half_plane(2.5e5, 4.0, [3e6], freq)
+    assert T[0].real < 0
+    with pytest.raises(MeasurementError, match="right half plane"):
+        unity_gain(freq, T)
+
+
+def test_left_half_plane_pole_of_same_size_passes():
+    freq = np.logspace(-2, 9, 11 * 20 + 1)
+    ugf, pm = unity_gain(freq, poles(2.5e5, [4.0, 3e6], freq))
+    assert ugf == pytest.approx(1e6, rel=0.05)
+    assert 55 < pm < 80
 
 
 def test_right_half_plane_pole_with_wrong_sign():
@@ -108,7 +116,7 @@ def test_never_drops_below_unity():
 
 
 def test_wrong_sign_of_loop_gain():
-    with pytest.raises(MeasurementError, match="phase"):
+    with pytest.raises(MeasurementError, match="negative real part"):
         unity_gain(FREQ, -poles(1e4, [100.0, 3e6]))
 
 
