@@ -47,7 +47,7 @@ crossings:
 # outside CI: the datasheet's curves of the extracted macro into doc/, recorded in
 # doc/curves.rst, and its results table from the last whole signoff run
 datasheet: layout model
-	$(PYTHON) benches/datasheet.py step swing_load noise psrr
+	$(PYTHON) benches/datasheet.py step swing_load noise psrr wake
 
 # 20 trim samples at tt
 datasheet-offset:

@@ -31,6 +31,9 @@ class Parameters:
     r_source: float
     r_sink: float
     idd: float
+    tau_wake: float
+    i_off_low: float
+    i_off_high: float
 
     def card(self, name):
         """The .model line that the compiled angle_rail module takes."""
@@ -41,7 +44,8 @@ class Parameters:
             "isat_rise": self.isat_rise, "isat_fall": self.isat_fall,
             "offset0": self.offset0, "shift_clear": self.shift_clear,
             "shift_set": self.shift_set, "r_source": self.r_source, "r_sink": self.r_sink,
-            "idd": self.idd,
+            "idd": self.idd, "tau_wake": self.tau_wake,
+            "i_off_low": self.i_off_low, "i_off_high": self.i_off_high,
         }
         lines = [f".model {name} angle_rail"]
         lines += [f"+ {key}={value:.6g}" for key, value in values.items()]
@@ -201,6 +205,31 @@ def trim_shifts(error_zero, error_clear, error_set, full_scale=FULL_SCALE):
             f"the trim moves the error by {clear * 1e3:.3g} and {set_ * 1e3:.3g} mV per "
             "unit for the two signs, not in opposite directions")
     return error_zero, clear, set_
+
+
+def wake_time_constant(time, current, edge):
+    """Time from the pd edge until the current first reaches 1 - 1/e of its final value."""
+    time = finite(time, "time", min_length=3)
+    current = finite(current, "current", min_length=3)
+    same_length("time", time, "current", current)
+    increasing(time, "time")
+    edge = number(edge, "pd edge")
+    after = time >= edge
+    if after.sum() < 3:
+        raise MeasurementError(f"the record holds {after.sum()} points after the edge at {edge:g} s")
+    time, current = time[after], current[after]
+    final = current[-1]
+    if final <= 0 or current[0] >= 0.5 * final:
+        raise MeasurementError(
+            f"the current goes from {current[0]:.3g} to {final:.3g} A after the edge: "
+            "no wake from a dark bias")
+    if abs(current[-1] - current[-len(current) // 10 - 1]) > 0.01 * final:
+        raise MeasurementError("the current has not settled by the end of the record")
+    crossed = np.flatnonzero(current >= (1 - np.exp(-1)) * final)
+    k = crossed[0]
+    level = (1 - np.exp(-1)) * final
+    t = np.interp(level, [current[k - 1], current[k]], [time[k - 1], time[k]])
+    return float(t - edge)
 
 
 def rail_resistance(gap, current):

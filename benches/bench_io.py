@@ -155,6 +155,25 @@ def state_line(log, tag, names):
     return rows[0]
 
 
+def rows(log, tag, count):
+    """Numbers of every `tag ...` line, each with `count` values."""
+    found = []
+    for line in log.splitlines():
+        words = line.strip().strip('"').split()
+        if not words or words[0] != tag:
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasurementError(f"unreadable {tag} line {line.strip()!r}") from None
+        if len(values) != count or not np.isfinite(values).all():
+            raise MeasurementError(f"{tag} line {line.strip()!r}: expected {count} finite values")
+        found.append(values)
+    if not found:
+        raise MeasurementError(f"the log has no {tag} lines")
+    return np.array(found)
+
+
 def check_running(v, temp, where, any_level=False):
     """Raise unless every part of the running state holds (scalar readings).
 

@@ -6,11 +6,12 @@
 Vdd vdd 0 pwl(0 0 {ramp} {vdd} {2*ramp} {dip} {3*ramp} {vdd} {3*ramp+100u} {vdd})
 Iib 0 ibias dc 2u
 Vtrim trim 0 0
+Vpd pd 0 0
 
 Vin src 0 pwl(0 0 {ramp} {vdd/2} {2*ramp} {dip/2} {3*ramp} {vdd/2} {3*ramp+100u} {vdd/2})
 Rin src inp 1k
 
-Xdut vdd 0 inp out out ibias trim trim trim trim trim trim angle_rail
+Xdut vdd 0 inp out out ibias trim trim trim trim trim trim pd angle_rail
 Cload out 0 20p
 
 .control

@@ -44,6 +44,9 @@ SWING_FIGURES = ("headroom_high_mv", "headroom_low_mv")
 NOISE_FIGURES = ("out_v", "noise_1khz_nv", "noise_100khz_nv", "noise_rms_uv")
 PSRR_FIGURES = ("out_v", "psrr_100hz_db", "psrr_10khz_db", "psrr_1mhz_db")
 OFFSET_FIGURES = ("offset_untrimmed_mv", "offset_trimmed_mv")
+WAKE_FIGURES = ("wake_us", "excursion_mv")
+WAKE_NAMES = 12
+WAKE_SPAN = 20e-6
 
 # A follower that did not start sits far from its mid-supply input, not a few mV off.
 START_WINDOW = 0.05
@@ -320,6 +323,22 @@ def draw_ugf_pm(levels, path):
     save(fig, path)
 
 
+def draw_wake(wakes, path):
+    fig, (upward, downward) = new_figure(2)
+    for corner, (t, out, up, down) in wakes.items():
+        for axis, edge in ((upward, up), (downward, down)):
+            window = (t >= edge - 1e-6) & (t <= edge + WAKE_SPAN)
+            axis.plot((t[window] - edge) * 1e6, out[window], color=COLOURS[corner],
+                      label=corner)
+    for axis, name in ((upward, "Upward"), (downward, "Downward")):
+        axis.set_title(f"{name} wake")
+        axis.set_xlabel("Time from pd falling (us)")
+    upward.set_ylabel("Output (V)")
+    downward.legend(fontsize="small", loc="upper right")
+    fig.suptitle("Wake after 100 us of power-down, input moved meanwhile, full-scale code")
+    save(fig, path)
+
+
 # curves
 
 def make_step(record, doc):
@@ -373,6 +392,20 @@ def make_offset_trim(record, doc):
     draw_offsets(offsets, trimmed_limit_mv(), doc / "offset_trim.png")
 
 
+def make_wake(record, doc):
+    spec = simulate(SIGNOFF_CONFIG, "wake", RUNS / "wake", CORNERS)
+    wakes = {}
+    for corner in CORNERS:
+        printed = read_printed(spec / corner, WAKE_FIGURES, logs=("run.log", "post.log"))
+        starts = read_printed(spec / corner, ("wake_up_s", "wake_down_s"))
+        t, vectors = read_vectors(spec / corner / "wake_1", WAKE_NAMES)
+        if t[-1] < starts["wake_down_s"] + WAKE_SPAN:
+            raise MeasurementError(f"{spec / corner}: the wake record ends at {t[-1]:.6g} s")
+        wakes[corner] = (t, vectors[1], starts["wake_up_s"], starts["wake_down_s"])
+        record.rows.append((corner, printed))
+    draw_wake(wakes, doc / "wake.png")
+
+
 def make_ugf_pm(record, doc, model_runs=None):
     model_runs = Path(model_runs or MODEL_RUNS)
     levels = {corner: read_levels(model_runs / corner / "levels.csv")
@@ -408,13 +441,18 @@ CURVES = {
                     f"tt, {SAMPLES} mismatch samples",
                     f"signoff sim signoff/angle_rail.toml trim --samples {SAMPLES}, "
                     "in build/datasheet/offset_trim"),
+    "wake": (make_wake, "Output through an upward and a downward wake at the full-scale "
+             "code, from 0.1 V to VDD-0.1 V and back, timed from pd falling (benches/wake.sp "
+             "with its post script). The figures are the bench's worst over both codes and "
+             "all three wakes.",
+             ALL_CORNERS, "signoff sim signoff/angle_rail.toml wake, in build/datasheet/wake"),
     "ugf_pm": (make_ugf_pm, "Unity-gain frequency and phase margin against input level, "
                "extracted and model. The generator runs nothing for this curve: it reads "
                "the files that the model bench left, and the commit below is the "
                "generator's, not that run's.",
                ALL_CORNERS, "build/signoff/angle_rail.sim.model/spec/model/CORNER/levels.csv"),
 }
-DEFAULT = ("step", "swing_load", "noise", "psrr")
+DEFAULT = ("step", "swing_load", "noise", "psrr", "wake")
 
 
 def make(curve, commit, day, doc=DOC, model_runs=None, model_source=None):

@@ -40,8 +40,9 @@ Vt2 trim2 0 {{bit2*vdd}}
 Vt3 trim3 0 {{bit3*vdd}}
 Vt4 trim4 0 {{bit4*vdd}}
 Vt5 trim5 0 {{bit5*vdd}}
+Vpd pd 0 0
 
-Xdut vdd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 angle_rail
+Xdut vdd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 pd angle_rail
 Cload out 0 20p
 
 .control

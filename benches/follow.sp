@@ -5,12 +5,13 @@
 Vdd vdd 0 {vdd}
 Iib 0 ibias dc 2u
 Vtrim trim 0 0
+Vpd pd 0 0
 
 * the staircase PWL is built in the control section
 Vin src 0 0.1
 Rin src inp 1k
 
-Xdut vdd 0 inp out out ibias trim trim trim trim trim trim angle_rail
+Xdut vdd 0 inp out out ibias trim trim trim trim trim trim pd angle_rail
 Cload out 0 20p
 
 .control

@@ -6,12 +6,13 @@
 Vdd vdd 0 {vdd}
 Iib 0 ibias dc 2u
 Vtrim trim 0 0
+Vpd pd 0 0
 
 Vin src 0 {level}
 Rin src inp 1k
 
 * injection between the load and the sense pin
-Xdut vdd 0 inp inm out ibias trim trim trim trim trim trim angle_rail
+Xdut vdd 0 inp inm out ibias trim trim trim trim trim trim pd angle_rail
 Vinj inm out dc 0 ac 1
 Cload out 0 20p
 

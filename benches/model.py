@@ -9,11 +9,12 @@ from pathlib import Path
 import numpy as np
 
 from bench_io import (
-    ROOT, STATE_NODES, check_running, environment_number, print_command_cpu, run, run_dir)
+    ROOT, STATE_NODES, check_running, environment_number, print_command_cpu, rows, run, run_dir)
 from dc_readings import probe, read_error, setting, spiceinit
 from anglerail import model as fit
 from anglerail.errors import MeasurementError
 from anglerail.loopgain import unity_gain
+from anglerail.settling import held_from
 from anglerail.spiceio import read_complex_sweep, read_wrdata
 from anglerail.trim import search
 
@@ -23,6 +24,7 @@ OSDI = ROOT / "build/model/angle_rail.osdi"
 # in the macro the class-AB control sets it.
 QUIESCENT = 14e-6
 CLOAD = 20e-12
+WAKE_TOL = 1e-3
 RAIL_GAP = 0.01
 OVERDRIVE = 0.4
 POLARITY = +1
@@ -57,25 +59,6 @@ def simulate(name, body, circuit=True, model=False, optran=True):
             if re.search(r"\berror\b", line, re.IGNORECASE):
                 raise MeasurementError(f"{path}: {line.strip()}")
     return folder, text
-
-
-def rows(log, tag, count):
-    """Numbers of every `tag ...` line, each with `count` values."""
-    found = []
-    for line in log.splitlines():
-        words = line.strip().strip('"').split()
-        if not words or words[0] != tag:
-            continue
-        try:
-            values = [float(word) for word in words[1:]]
-        except ValueError:
-            raise MeasurementError(f"unreadable {tag} line {line.strip()!r}") from None
-        if len(values) != count or not np.isfinite(values).all():
-            raise MeasurementError(f"{tag} line {line.strip()!r}: expected {count} finite values")
-        found.append(values)
-    if not found:
-        raise MeasurementError(f"the log has no {tag} lines")
-    return np.array(found)
 
 
 # block runs
@@ -126,7 +109,7 @@ Vdd vdd 0 {vdd}
 Vout out 0 {vdd / 2}
 Vgp gp 0 {vdd}
 Vgn gn 0 0
-Xoutput vdd 0 gp gn out ar_output
+Xoutput vdd 0 gp gn out vdd 0 ar_output
 .control
 dc Vgn 0.1 {vdd / 2} 2m
 wrdata sweep_n i(Vout)
@@ -144,6 +127,23 @@ op
 echo "sink $&i(Vout)"
 .endc"""
     folder, log = simulate("output_dc", body, optran=False)
+
+    # powered down: the clamps hold the gates, the bench holds out at each rail
+    body = f"""
+Vdd vdd 0 {vdd}
+Vout out 0 0
+Xoutput vdd 0 gp gn out 0 vdd ar_output
+.control
+op
+echo "off_low $&i(Vout)"
+alter Vout dc={vdd}
+op
+echo "off_high $&i(Vout)"
+.endc"""
+    _, off_log = simulate("output_off", body, optran=False)
+    # ngspice's source current runs into its positive node, out of the macro's pin
+    i_off_low = -rows(off_log, "off_low", 1)[0, 0]
+    i_off_high = -rows(off_log, "off_high", 1)[0, 0]
     sweep = read_wrdata(folder / "sweep_n", ncols=2)
     gn = fit.quiescent_gate(sweep[:, 0], sweep[:, 1], QUIESCENT)
     sweep = read_wrdata(folder / "sweep_p", ncols=2)
@@ -164,7 +164,7 @@ Lhold mid out 1meg
 Cload out 0 {CLOAD}
 Ip 0 gp dc 0 ac 0.5
 In 0 gn dc 0 ac 0.5
-Xoutput vdd 0 gp gn out ar_output
+Xoutput vdd 0 gp gn out vdd 0 ar_output
 .control
 ac dec 20 20k 30meg
 wrdata pole v(out)
@@ -173,7 +173,56 @@ wrdata pole v(out)
     folder, _ = simulate("output_ac", body, optran=False)
     freq, v_out = read_complex_sweep(folder / "pole")
     fp2, fz, gain = fit.second_pole(freq, v_out, cc)
-    return dict(gp=gp, gn=gn, r_source=r_source, r_sink=r_sink, fp2=fp2, fz=fz, gain=gain)
+    return dict(gp=gp, gn=gn, r_source=r_source, r_sink=r_sink, fp2=fp2, fz=fz, gain=gain,
+                i_off_low=i_off_low, i_off_high=i_off_high)
+
+
+def bias_wake(vdd):
+    """tau_wake: a copy of the PMOS tail comes back after pd falls, ar_bias alone."""
+    edge = 2e-6
+    body = f"""
+Vdd vdd 0 {vdd}
+Iib 0 ibias dc 2u
+Vpd pd 0 pwl(0 {vdd} {edge} {vdd} {edge + 10e-9} 0)
+Xbias vdd 0 ibias bp_tail vref_hi vref_lo bp_casc bn_casc bn pd pdb pdbt rdy rdyb ar_bias
+Xcopy tail bp_tail vdd vdd sg13_hv_pmos w=32u l=4u ng=4
+Vtail tail 0 {vdd / 2}
+.control
+tran 5n 20u
+wrdata tail i(Vtail)
+.endc"""
+    folder, _ = simulate("bias_wake", body, optran=False)
+    record = read_wrdata(folder / "tail", ncols=2)
+    return fit.wake_time_constant(record[:, 0], record[:, 1], edge)
+
+
+def wake_time(device, name, vdd, card="", model=False):
+    """Time from the pd edge until out stays within 1 mV, upward from 0.1 V."""
+    down, move, wake, stop = 10e-6, 15e-6, 40e-6, 80e-6
+    body = f"""
+Vdd vdd 0 {vdd}
+Iib 0 ibias dc 2u
+Vtrim trim 0 0
+Vin src 0 pwl(0 0.1 {move} 0.1 {move + 10e-9} {vdd - 0.1})
+Rin src inp 1k
+Vpd pd 0 pwl(0 0 {down} 0 {down + 10e-9} {vdd} {wake} {vdd} {wake + 10e-9} 0)
+{device}
+Cload out 0 {CLOAD}
+{card}
+{OPTIONS}
+.control
+tran 20n {stop}
+wrdata wake v(out)
+.endc"""
+    folder, _ = simulate(name, body, circuit=not model, model=model)
+    record = read_wrdata(folder / "wake", ncols=2)
+    t, out = record[:, 0], record[:, 1]
+    if abs(out[-1] - (vdd - 0.1)) > 10e-3:
+        raise MeasurementError(f"{name}: out ends at {out[-1]:.4f} V after the wake")
+    result = held_from(t, np.abs(out - out[-1]) <= WAKE_TOL, wake)
+    if not result.settled:
+        raise MeasurementError(f"{name}: out does not settle after the wake")
+    return result.time
 
 
 def input_stage(vdd, levels, gp, gn):
@@ -184,13 +233,13 @@ Vdd vdd 0 {vdd}
 Iib 0 ibias dc 2u
 Vinp inp 0 dc {{level+vd/2}} ac 0.5
 Vinm inm 0 dc {{level-vd/2}} ac 0.5 180
-Xbias vdd 0 ibias bp_tail vref_hi vref_lo bp_casc bn_casc ar_bias
-Xinput vdd 0 inp inm nd1i nd2i pd1i pd2i ibias bp_tail vref_hi vref_lo ar_input
+Xbias vdd 0 ibias bp_tail vref_hi vref_lo bp_casc bn_casc bn 0 pdb pdbt rdy rdyb ar_bias
+Xinput vdd 0 inp inm nd1i nd2i pd1i pd2i bn bp_tail vref_hi vref_lo ar_input
 Vnd1 nd1 nd1i 0
 Vnd2 nd2 nd2i 0
 Vpd1 pd1i pd1 0
 Vpd2 pd2i pd2 0
-Xsumming vdd 0 nd1 nd2 pd1 pd2 gp gn ibias bp_tail bp_casc bn_casc ar_summing
+Xsumming vdd 0 nd1 nd2 pd1 pd2 gp gn bn bp_tail bp_casc bn_casc rdy rdyb ar_summing
 Vgp gp 0 {gp}
 Vgn gn 0 {gn}
 {OPTIONS}
@@ -258,7 +307,8 @@ Cload out 0 {CLOAD}
             lines += [f"let state[{n + 1}] = v({node})" for n, node in enumerate(probes)]
             lines += [f"let state[{len(probes) + 1}] = -i(Vdd)",
                       f'echo "level {index} {level:.6f} $&state"']
-        lines += ["ac dec 20 20k 10meg", "let gain = -v(out)/v(inm)", f"wrdata loop_{index} gain"]
+        # from 10 mHz, below the dominant pole, where the sign of T can be read
+        lines += ["ac dec 20 0.01 10meg", "let gain = -v(out)/v(inm)", f"wrdata loop_{index} gain"]
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -289,7 +339,7 @@ def loop_figures(folder, log, levels, checked, probes):
 def transistor_loop(levels):
     netlist = Path(setting("SIGNOFF_NETLIST")).read_text(errors="replace")
     probes = [probe(netlist, node) for node in STATE_NODES]
-    device = "Xdut vdd 0 inp inm out ibias trim trim trim trim trim trim angle_rail"
+    device = "Xdut vdd 0 inp inm out ibias trim trim trim trim trim trim trim angle_rail"
 
     # a dark floating source or both switches on would show at mid-supply
     mid = int(np.argmin(np.abs(levels - environment_number("SIGNOFF_VDD") / 2)))
@@ -300,7 +350,7 @@ def transistor_loop(levels):
 
 
 def model_loop(levels, card):
-    device = "Ndut vdd 0 inp inm out ibias trim trim trim trim trim trim armodel"
+    device = "Ndut vdd 0 inp inm out ibias trim trim trim trim trim trim trim armodel"
     checked = list(range(len(levels)))
     folder, log = simulate("model", loop_deck(levels, device, [], checked, card),
                            circuit=False, model=True)
@@ -319,17 +369,23 @@ def main():
     gm, rise, fall = input_stage(vdd, table_levels, output["gp"], output["gn"])
     offset0, shift_clear, shift_set, trim = tester()
     ugf_t, pm_t, idd = transistor_loop(levels)
+    tau_wake = bias_wake(vdd)
 
     params = fit.Parameters(
         level_lo=float(table_levels[0]), level_step=float(table_levels[1] - table_levels[0]),
         gm=tuple(float(value) for value in gm), cc=cc, fp2=output["fp2"],
         isat_rise=rise, isat_fall=fall, offset0=offset0, shift_clear=shift_clear,
-        shift_set=shift_set, r_source=output["r_source"], r_sink=output["r_sink"], idd=idd)
+        shift_set=shift_set, r_source=output["r_source"], r_sink=output["r_sink"], idd=idd,
+        tau_wake=tau_wake, i_off_low=output["i_off_low"], i_off_high=output["i_off_high"])
     card = params.card("armodel")
     (folder / "angle_rail.model").write_text(
         f"* angle-rail model card, corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
         "written by benches/model.py\n" + card + "\n")
     ugf_m, pm_m = model_loop(levels, card)
+    wake_t = wake_time("Xdut vdd 0 inp out out ibias trim trim trim trim trim trim pd angle_rail",
+                       "wake_transistors", vdd)
+    wake_m = wake_time("Ndut vdd 0 inp out out ibias trim trim trim trim trim trim pd armodel",
+                       "wake_model", vdd, card, model=True)
 
     result = fit.agreement(levels, ugf_t, ugf_m)
     with open(folder / "levels.csv", "w", newline="") as handle:
@@ -365,6 +421,11 @@ def main():
     print(f"model_pm_min_deg = {pm_m.min():.4g}")
     print(f"transistor_ugf_min_khz = {ugf_t.min() / 1e3:.4g}")
     print(f"transistor_pm_min_deg = {pm_t.min():.4g}")
+    print(f"tau_wake_us = {tau_wake * 1e6:.4g}")
+    print(f"off_current_low_na = {output['i_off_low'] * 1e9:.4g}")
+    print(f"off_current_high_na = {output['i_off_high'] * 1e9:.4g}")
+    print(f"model_wake_us = {wake_m * 1e6:.4g}")
+    print(f"transistor_wake_us = {wake_t * 1e6:.4g}")
     print_command_cpu()
 
 

@@ -18,8 +18,9 @@ Rt2 code trim2 1k
 Rt3 code trim3 1k
 Rt4 code trim4 1k
 Rt5 0 trim5 1k
+Vpd pd 0 0
 
-Xdut vdd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 angle_rail
+Xdut vdd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 pd angle_rail
 Cload out 0 20p
 
 .control

@@ -6,12 +6,13 @@
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Iib 0 ibias dc 2u
 Vtrim trim 0 0
+Vpd pd 0 0
 
 * input through the source impedance
 Vin src 0 {vin}
 Rin src inp 1k
 
-Xdut vdd 0 inp out out ibias trim trim trim trim trim trim angle_rail
+Xdut vdd 0 inp out out ibias trim trim trim trim trim trim pd angle_rail
 Cload out 0 20p
 
 .control

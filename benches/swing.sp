@@ -5,12 +5,13 @@
 Vdd vdd 0 {vdd}
 Iib 0 ibias dc 2u
 Vtrim trim 0 0
+Vpd pd 0 0
 
 * input at each rail in turn, 10 ns edges
 Vin src 0 pwl(0 {vdd} 50u {vdd} 50.01u 0)
 Rin src inp 1k
 
-Xdut vdd 0 inp out out ibias trim trim trim trim trim trim angle_rail
+Xdut vdd 0 inp out out ibias trim trim trim trim trim trim pd angle_rail
 Cload out 0 20p
 
 * load drawn from out, then pushed into it

@@ -7,11 +7,12 @@
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Iib 0 ibias dc 2u
 Vtrim trim 0 0
+Vpd pd 0 0
 
 Vin src 0 pwl(0 0 10u {vdd} {drop * 1e-6} {vdd} {drop * 1e-6 + 10e-9} 0)
 Rin src inp 1k
 
-Xdut vdd 0 inp out out ibias trim trim trim trim trim trim angle_rail
+Xdut vdd 0 inp out out ibias trim trim trim trim trim trim pd angle_rail
 Cload out 0 20p
 
 * staircases built in the control section

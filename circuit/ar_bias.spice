@@ -1,18 +1,62 @@
-* angle-rail bias: ibias mirrors, cascode biases, current-switch references
+* angle-rail bias: ibias mirrors, cascode biases, current-switch references, power-down
 
-.subckt ar_bias vdd vss ibias bp_tail vref_hi vref_lo bp_casc bn_casc
+.subckt ar_bias vdd vss ibias bp_tail vref_hi vref_lo bp_casc bn_casc bn pd pdb pdbt rdy rdyb
 
 * ibias diode
-* Same W and L as the N tail, so its copies need no ratio.
+* Same W and L as the N tail, so its copies need no ratio. It stays on its pin in power-down,
+* so the bench's source keeps its compliance; the copies take their gates from bn.
 XMB1 ibias ibias vss vss sg13_hv_nmos w=8u l=4u
 
+* power-down control
+* pdb serves the buffer's clamps and pdbt, its copy, the trim DAC's. Small long devices:
+* they drive gates only.
+XMPI1N pdb pd vss vss sg13_hv_nmos w=1u l=1u
+XMPI1P pdb pd vdd vdd sg13_hv_pmos w=1u l=1u
+XMPI2N pdbt pd vss vss sg13_hv_nmos w=1u l=1u
+XMPI2P pdbt pd vdd vdd sg13_hv_pmos w=1u l=1u
+
+* antenna protection: the drain of an off NMOS, a diffusion that the antenna rules count
+* The kit's dantenna stops ngspice with 'timestep too small' at the end of a falling edge
+* on its pin, even in a deck of its own, and its dpantenna did so once in a wake run.
+XMAPD pd vss vss vss sg13_hv_nmos w=1u l=1u
+
+* bn: the diode's gate line behind a pass device, pulled to vss in power-down
+* The pass device carries only the gates' charge; about 1 pF of gate comes back in 0.5 us.
+XMPASS bn pdb ibias vss sg13_hv_nmos w=1u l=1u
+XMPBN bn pd vss vss sg13_hv_nmos w=1u l=1u
+
+* PMOS gate lines to vdd and the NMOS cascode bias to vss in power-down, so no stack whose
+* feed is cut is left to decay slowly
+XMPBP bp_tail pdb vdd vdd sg13_hv_pmos w=1u l=1u
+XMPBC bp_casc pdb vdd vdd sg13_hv_pmos w=1u l=1u
+XMPNC bn_casc pd vss vss sg13_hv_nmos w=1u l=1u
+
+* bias ready, for the output clamps
+* The output stays clamped off after a wake until bp_tail carries about half its current,
+* so the class-AB control, the cascodes and the tails are back before the output stage
+* may conduct. Released at once, the gates came up before the stacks and pulled out
+* 80 to 100 mV toward vss. A quarter-size copy of the tail reference against an eighth of
+* the ibias diode puts rdet within millivolts of vdd when running.
+XMRDP rdet bp_tail vdd vdd sg13_hv_pmos w=8u l=4u
+XMRDN rdet bn vss vss sg13_hv_nmos w=1u l=4u
+XMRDC rdet pd vss vss sg13_hv_nmos w=1u l=1u
+* Two inverters give rdyb and rdy from one trip, so every clamp lets go on the same edge.
+* With the PMOS clamps on the slow detector node itself, vcn and gn were freed first and
+* M19 pulled gn up from the still-clamped gp: out dipped 106 mV on an upward wake at
+* ff_cold; from one edge the wake bench at ff_cold prints 31 mV (Design failures, "Output
+* dip when the clamps let go").
+XMRDIN rdyb rdet vss vss sg13_hv_nmos w=1u l=1u
+XMRDIP rdyb rdet vdd vdd sg13_hv_pmos w=1u l=1u
+XMRD2N rdy rdyb vss vss sg13_hv_nmos w=1u l=1u
+XMRD2P rdy rdyb vdd vdd sg13_hv_pmos w=1u l=1u
+
 * PMOS tail reference
-XMB2 bp_tail ibias vss vss sg13_hv_nmos w=8u l=4u
+XMB2 bp_tail bn vss vss sg13_hv_nmos w=8u l=4u
 XMB3 bp_tail bp_tail vdd vdd sg13_hv_pmos w=32u l=4u ng=4
 
 * PMOS cascode bias, M13 M14
 * A diode a fifth as wide as the cascode puts the folding nodes about 0.3 V below vdd.
-XMB4 bp_casc ibias vss vss sg13_hv_nmos w=4u l=4u
+XMB4 bp_casc bn vss vss sg13_hv_nmos w=4u l=4u
 XMB5 bp_casc bp_casc vdd vdd sg13_hv_pmos w=1u l=3.3u
 
 * NMOS cascode bias, M17 M18
@@ -28,10 +72,10 @@ XMRL2 vref_lo vref_lo rl2 vss sg13_hv_nmos w=5u l=8u
 XMRL3 vref_lo vref_lo rl2 vss sg13_hv_nmos w=5u l=8u
 XMRL4 vref_lo vref_lo rl2 vss sg13_hv_nmos w=5u l=8u
 XRL rl2 rl1 vss rppd w=0.5u l=96u
-XMRLT rl1 ibias vss vss sg13_hv_nmos w=10u l=4u
+XMRLT rl1 bn vss vss sg13_hv_nmos w=10u l=4u
 
 * vref_hi: mirror image below vdd
-XMB9 vref_hi ibias vss vss sg13_hv_nmos w=8u l=4u
+XMB9 vref_hi bn vss vss sg13_hv_nmos w=8u l=4u
 XMRH1 vref_hi vref_hi rh2 rh2 sg13_hv_pmos w=8u l=6.5u
 XMRH2 vref_hi vref_hi rh2 rh2 sg13_hv_pmos w=8u l=6.5u
 XMRH3 vref_hi vref_hi rh2 rh2 sg13_hv_pmos w=8u l=6.5u

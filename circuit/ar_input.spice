@@ -1,6 +1,6 @@
 * angle-rail input stage: complementary pairs with 1:3 current switches
 
-.subckt ar_input vdd vss inp inm nd1 nd2 pd1 pd2 ibias bp_tail vref_hi vref_lo
+.subckt ar_input vdd vss inp inm nd1 nd2 pd1 pd2 bn bp_tail vref_hi vref_lo
 
 * NMOS pair M3 M4
 * Two 5/8 devices in series give 80 um2 at W/L 0.31, gm/Id near 9 at 1 uA and tt.
@@ -16,7 +16,7 @@ XM2 pd1 inm tp tp sg13_hv_pmos w=8u l=6.5u
 
 * tails
 * Single long devices: Vdsat under 0.15 V leaves room for a switched tail node.
-XMTN tn ibias vss vss sg13_hv_nmos w=8u l=4u
+XMTN tn bn vss vss sg13_hv_nmos w=8u l=4u
 XMTP tp bp_tail vdd vdd sg13_hv_pmos w=32u l=4u ng=4
 
 * M8 switch, four NMOS input units

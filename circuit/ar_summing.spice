@@ -1,6 +1,6 @@
 * angle-rail summing circuit: folded cascode mirrors, floating source, class-AB control
 
-.subckt ar_summing vdd vss nd1 nd2 pd1 pd2 gp gn ibias bp_tail bp_casc bn_casc
+.subckt ar_summing vdd vss nd1 nd2 pd1 pd2 gp gn bn bp_tail bp_casc bn_casc rdy rdyb
 
 * PMOS mirror M11 M12, gates on the floating source's top
 * 54 um2 each against offset; they carry the floating current plus an N input device.
@@ -34,7 +34,7 @@ XM19C gp vcc x19 vss sg13_hv_nmos w=2u l=1u
 * puts M25 at 14 uA rather than 10.5 uA.
 XM21 s21 s21 vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4
 XM22 vcp vcp s21 vdd sg13_hv_pmos w=4u l=1u
-XMS1 vcp ibias vss vss sg13_hv_nmos w=6u l=4u
+XMS1 vcp bn vss vss sg13_hv_nmos w=6u l=4u
 
 * stack M23 M24 for M19
 XM23 s23 s23 vss vss sg13_hv_nmos w=6u l=0.5u ng=4
@@ -42,11 +42,19 @@ XM24 vcn vcn s23 vss sg13_hv_nmos w=2u l=1u
 XM24C vcc vcc vcn vss sg13_hv_nmos w=2u l=1u
 XMS2 vcc bp_tail vdd vdd sg13_hv_pmos w=24u l=4u ng=3
 
+* class-AB control off in power-down and until the bias is back
+* gp and gn are clamped, so M19, M19C and M20 get their gates clamped too: a stack left to
+* decay would hold M20 a threshold on for milliseconds when cold, and M20 driven by MS1
+* against the gp and gn clamps after a wake would charge the gates for a kick at release.
+XMPCP vcp rdy vdd vdd sg13_hv_pmos w=1u l=1u
+XMPCN vcn rdyb vss vss sg13_hv_nmos w=1u l=1u
+XMPCC vcc rdyb vss vss sg13_hv_nmos w=1u l=1u
+
 * floating-source stacks, built like the class-AB stacks
 * MF1 and MF3 copy M11 and M15 at their quiescent density of 4 uA, scaled to 1.5 uA.
 XMF1 sf1 sf1 vdd vdd sg13_hv_pmos w=6.75u l=3u
 XMF2 vfp vfp sf1 vdd sg13_hv_pmos w=4u l=1u
-XMS3 vfp ibias vss vss sg13_hv_nmos w=6u l=4u
+XMS3 vfp bn vss vss sg13_hv_nmos w=6u l=4u
 XMF3 sf3 sf3 vss vss sg13_hv_nmos w=5.25u l=6u
 XMF4 vfn vfn sf3 vss sg13_hv_nmos w=2u l=1u
 XMS4 vfn bp_tail vdd vdd sg13_hv_pmos w=24u l=4u ng=3

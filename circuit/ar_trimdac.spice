@@ -1,10 +1,10 @@
 * angle-rail trim DAC: gm-tracking current sinks into the folding nodes
 
-.subckt ar_trimdac vdd vss bn_ref itrim_a itrim_b trim0 trim1 trim2 trim3 trim4 trim5
+.subckt ar_trimdac vdd vss bn itrim_a itrim_b trim0 trim1 trim2 trim3 trim4 trim5 pd pdb
 
 * gate chain bias
 * An eighth of the ibias diode gives 0.25 uA; the PMOS pair copies it 1:1.
-XMBN bias_p bn_ref vss vss sg13_hv_nmos w=1u l=4u
+XMBN bias_p bn vss vss sg13_hv_nmos w=1u l=4u
 XMBP bias_p bias_p vdd vdd sg13_hv_pmos w=2u l=4u
 XMG gate_hi bias_p vdd vdd sg13_hv_pmos w=2u l=4u
 
@@ -27,7 +27,7 @@ XMRH2 mid_hi gate_hi tail vss sg13_hv_nmos w=2.5u l=16u
 XMRL1 drain_lo gate_lo mid_lo vss sg13_hv_nmos w=2.5u l=16u
 XMRL2 mid_lo gate_lo tail vss sg13_hv_nmos w=2.5u l=16u
 * A quarter of the N tail, 0.5 uA.
-XMRT tail bn_ref vss vss sg13_hv_nmos w=2u l=4u
+XMRT tail bn vss vss sg13_hv_nmos w=2u l=4u
 
 * pair load
 * Long PMOS copy the low side's current to the high side, so only I1 - I2 is left for the
@@ -45,12 +45,20 @@ XMM4 drain_hi drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
 XMM5 drain_hi drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
 
 * master copy
-* Five of the same copy I1 - I2 1:1 into five unit stacks, so one unit is (I1 - I2)/5.
+* Ten of the same copy I1 - I2 1:1 into ten unit stacks, so one unit is still (I1 - I2)/5.
+* Ten stacks rather than five double the current that charges the unit gates and halve
+* their settling tail C nUT / I, which set the wake time (Design failures, "DAC unit
+* gates that settled slowly").
 XMC1 unit_gate drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
 XMC2 unit_gate drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
 XMC3 unit_gate drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
 XMC4 unit_gate drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
 XMC5 unit_gate drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
+XMC6 unit_gate drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
+XMC7 unit_gate drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
+XMC8 unit_gate drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
+XMC9 unit_gate drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
+XMC10 unit_gate drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
 
 * unit diode
 * Whole unit stacks, so the copy ratio is set by unit count alone.
@@ -64,22 +72,49 @@ XMD4A unit_gate unit_gate diode4 vss sg13_hv_nmos w=2u l=10u
 XMD4B diode4 unit_gate vss vss sg13_hv_nmos w=2u l=10u
 XMD5A unit_gate unit_gate diode5 vss sg13_hv_nmos w=2u l=10u
 XMD5B diode5 unit_gate vss vss sg13_hv_nmos w=2u l=10u
+XMD6A unit_gate unit_gate diode6 vss sg13_hv_nmos w=2u l=10u
+XMD6B diode6 unit_gate vss vss sg13_hv_nmos w=2u l=10u
+XMD7A unit_gate unit_gate diode7 vss sg13_hv_nmos w=2u l=10u
+XMD7B diode7 unit_gate vss vss sg13_hv_nmos w=2u l=10u
+XMD8A unit_gate unit_gate diode8 vss sg13_hv_nmos w=2u l=10u
+XMD8B diode8 unit_gate vss vss sg13_hv_nmos w=2u l=10u
+XMD9A unit_gate unit_gate diode9 vss sg13_hv_nmos w=2u l=10u
+XMD9B diode9 unit_gate vss vss sg13_hv_nmos w=2u l=10u
+XMD10A unit_gate unit_gate diode10 vss sg13_hv_nmos w=2u l=10u
+XMD10B diode10 unit_gate vss vss sg13_hv_nmos w=2u l=10u
 
-* power-up kick
+* power-up and wake kick
 * The unit gates charge from the 40 nA master alone, which leaves a trimmed part wrong
 * for about 30 us after the ramp. A spare unit stack against a half-strength master copy
-* senses the unit current, and a 0.25 uA copy of the gate-chain bias charges the gates
-* until that current passes half its final value. Waiting for the master to conduct is
-* no cure, because it conducts within 1 us with the gates still near 0 V.
+* senses the unit current, and a copy of the gate-chain bias charges the gates until that
+* current passes half its final value. Waiting for the master to conduct is no cure,
+* because it conducts within 1 us with the gates still near 0 V.
 XMKC1 sense_x drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
 XMKC2 sense drain_hi sense_x vdd sg13_hv_pmos w=2u l=10u
 XMKSA sense unit_gate spare vss sg13_hv_nmos w=2u l=10u
 XMKSB spare unit_gate vss vss sg13_hv_nmos w=2u l=10u
-XMKIN kick_n sense vss vss sg13_hv_nmos w=1u l=1u
-XMKIP kick_n sense vdd vdd sg13_hv_pmos w=1u l=1u
+* A weak 0.5/2 NMOS against a strong 1/0.5 PMOS moves the inverter's trip up toward vdd,
+* so the kick lets go after the sense node has fallen a shorter way on its nA of net
+* current. The spare stack sits beside these devices, off the unit array, because the
+* sense wire's capacitance delayed the release by microseconds.
+XMKIN kick_n sense vss vss sg13_hv_nmos w=0.5u l=2u
+XMKIP kick_n sense vdd vdd sg13_hv_pmos w=1u l=0.5u
+* The gate-chain bias, 0.25 uA. The sense node swings from vdd on a wake and lets go
+* about 2 us after pd falls, so a 1 uA kick carried the unit gates 130 mV past their
+* value and the output 140 mV past its final level.
 XMKS kick_src bias_p vdd vdd sg13_hv_pmos w=2u l=4u
 * long switch: its leakage lands on the unit gates
 XMKW unit_gate kick_n kick_src vdd sg13_hv_pmos w=1u l=2u
+
+* power-down
+* The unit gates go to vss, so every wake starts from the same dark state, and the sense
+* node to vdd, which arms the kick at once. The gate-chain bias goes to vdd with them,
+* because the kick source would feed the unit-gate clamp through the armed kick switch.
+* The master is left free: its copies carry at most its 40 nA into the clamp, decaying
+* within microseconds, and it comes back at once on a wake.
+XMPUG unit_gate pd vss vss sg13_hv_nmos w=1u l=1u
+XMPSE sense pdb vdd vdd sg13_hv_pmos w=1u l=1u
+XMPBI bias_p pdb vdd vdd sg13_hv_pmos w=1u l=1u
 
 * unit sinks
 * Two 2/10 NMOS in series per unit give 40 um2 of gate for matching at 8 nA.
@@ -160,6 +195,15 @@ XMX2A vdd vss dummy2 vss sg13_hv_nmos w=2u l=10u
 XMX2B dummy2 vss vss vss sg13_hv_nmos w=2u l=10u
 XMX3A vdd vss dummy3 vss sg13_hv_nmos w=2u l=10u
 XMX3B dummy3 vss vss vss sg13_hv_nmos w=2u l=10u
+
+* antenna protection: the trim pins reach gates alone
+* Off NMOS drains, as on pd (ar_bias).
+XMA0 trim0 vss vss vss sg13_hv_nmos w=1u l=1u
+XMA1 trim1 vss vss vss sg13_hv_nmos w=1u l=1u
+XMA2 trim2 vss vss vss sg13_hv_nmos w=1u l=1u
+XMA3 trim3 vss vss vss sg13_hv_nmos w=1u l=1u
+XMA4 trim4 vss vss vss sg13_hv_nmos w=1u l=1u
+XMA5 trim5 vss vss vss sg13_hv_nmos w=1u l=1u
 
 * inverters
 * 1/1 devices: they drive only switch gates, and leak in the pA range when off.

@@ -39,6 +39,9 @@ Pins
      - input
      - CMOS levels at VDD; trim5 is the sign, trim4..trim0 the magnitude; code 0 injects
        nothing
+   * - pd
+     - input
+     - CMOS level at VDD; high powers the buffer down with out high-impedance
 
 Operating range
 ---------------
@@ -47,7 +50,7 @@ The macro is specified from 3.0 to 3.6 V and from -40 to 85 C. The five corners 
 the ones that every row is held to: tt (3.3 V, 27 C), ss_cold and ss_hot (3.0 V, -40 and
 85 C) and ff_cold and ff_hot (3.6 V, -40 and 85 C), with the passives at their matching
 extremes. The crossings sf and fs, and fast silicon at 3.0 V, were run outside CI on the
-extraction and are recorded in the crossing runs (``doc/crossings.rst``).
+extraction and are recorded in the Crossing runs.
 
 Normal operation
 ----------------
@@ -66,6 +69,31 @@ The same run read a trim step of 0.575 mV at tt, 0.51 mV at ff_cold and 0.64 mV 
 ss_hot, equal for both signs within 0.1 uV. The procedure is ``anglerail.trim.search``, which takes a function that sets a code
 and returns the measured error in volts.
 
+Power-down
+----------
+
+pd high powers the buffer down. The ibias current keeps flowing into its diode, so the
+source that feeds it needs no switching, but every gate line that the diode fed is cut
+from it and pulled to its off rail. gp is pulled to vdd and gn to vss, so M25 and M26 are
+off and out is high-impedance, and two buffers can share one tuning line. The class-AB
+control and the trim DAC's unit gates are clamped as well, so no stack is left to decay
+slowly and every wake starts from the same state, however long the power-down was. The
+supply current and the leakage at out in power-down are rows of the table, read after
+200 us of power-down, after a power-down that began in a full slew, and with pd high
+while the supply ramps.
+
+When pd falls, the bias comes back first (tau_wake in the model's table). The output clamps and the
+class-AB control clamps let go together, on one edge, once a copy of the tail bias
+carries about half its current. The DAC's kick, armed through power-down, recharges the
+unit gates until the sensed unit current passes half its final value, and the master
+current settles them from there. The wake-up row is the time from pd falling until the
+output stays within 1 mV of its final value with the floating source, the start-up
+branch, both tails and the DAC running, judged as start-up is. The wake bench holds the
+output at 0.1 V, moves the input to VDD-0.1 V during a 100 us power-down and wakes, then
+does the same downwards, and ends with a 1 us power-down, at code 0 and at the full-scale
+code. The output never moves further than the excursion row beyond the span from its held
+level to its final level.
+
 Figures
 -------
 
@@ -79,7 +107,7 @@ A pending row is listed in ``signoff/pending`` with its reason.
 .. include:: results.rst
 
 The handover offset step is a stretch row and is missed: one of 20 samples passes 2 mV. The
-cure, a second trim point near each rail, is later work, as is power-down.
+cure, a second trim point near each rail, is later work.
 
 Curves
 ------
@@ -112,6 +140,10 @@ behind each curve, its corners and its figures are listed in ``doc/curves.rst``.
 
    Supply rejection against frequency, input at mid-supply.
 
+.. figure:: wake.png
+
+   Output through an upward and a downward wake at the full-scale code, from pd falling.
+
 .. figure:: layout.png
 
    The drawn macro.
@@ -124,7 +156,12 @@ Model
 gm follows a 25-point table against input level drives a Miller integrator of CM1 + CM2,
 followed by a second pole and soft rails with a source and sink resistance. The slew
 current is limited separately in each direction, and the offset is offset0 plus the trim
-code times the step measured for each sign. It is continuous-time throughout.
+code times the step measured for each sign. pd drives a bias state b with
+tau_wake db/dt = 1 - pd - b, and the transconductor, the output conductance and the supply
+current scale with b. With b near 0 the output carries only the leakage measured on
+ar_output with its gates clamped, and the integrator follows the held output, so a wake
+starts from there. The trim currents have no state of their own yet, so the model wakes
+as fast as its bias. It is continuous-time throughout.
 
 The model bench (``benches/model.py``) makes the model card for a corner from its own block
 runs and writes it as ``angle_rail.model`` in its run folder. Its parameters are:
@@ -157,6 +194,13 @@ runs and writes it as ``angle_rail.model`` in its run folder. Its parameters are
    * - idd
      - supply current
      - the macro's operating point at mid-supply
+   * - tau_wake
+     - bias state's time constant after pd falls
+     - ar_bias waking, the time for a copy of the PMOS tail to reach 1 - 1/e of its
+       current
+   * - i_off_low, i_off_high
+     - current into out when powered down, out at vss and at vdd
+     - ar_output with its clamps on, out held by a source
 
 The model does not show the floating-current limit on one slew direction near a rail, the
 summing mirror's doublet (its phase margin reads 7.9 to 9.9 degrees high over the five

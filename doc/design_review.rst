@@ -6,7 +6,9 @@ calculation against the specification and the locked limits. Each finding below 
 failing case, how bad it is, what was done, and the bench or test that covers it. A second
 review of the plan added C1. After the first cut, the repairs and the layout plan were
 reviewed the same way and gave D1, D2 and L1 to L5. M1 is the planted slip that the
-Verilog-A model must follow.
+Verilog-A model must follow. The review of the model landing gave T1 to T14, and the review
+of the plan for the specification's later work gave W1 to W5; a row whose fix has not landed
+says so and names the issue or pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +36,7 @@ Verilog-A model must follow.
      - Single long-channel tails (8u/4u N, 32u/4u P), switches of four input-device units,
        references from a switch-on-tail replica plus 0.1 V across rppd.
      - loop bench prints both switch mirror gates at every level and corner, and fails when
-       the tails at mid-supply are not at It; the crossing runs (doc/crossings.rst).
+       the tails at mid-supply are not at It; the Crossing runs.
    * - R3
      - M5 to M10 form a positive loop of gain 9 f5 f8. Where both handover windows overlap
        both switches can hold each other on.
@@ -191,3 +193,131 @@ Verilog-A model must follow.
      - Landed in three steps, each a commit: the repairs on the schematic, the drawn macro
        in its kind-analog configuration, then the extraction in the models configuration.
      - the commit history.
+   * - T1
+     - An open-loop pole in the right half plane passed the loop bench: with M19's cascode
+       removed, the real loop gain at the lowest frequency is negative at most levels at ff,
+       yet UGF and PM came out with no error.
+     - three locked rows can pass a broken loop
+     - The loop-gain measurement (anglerail.loopgain) fails a level whose real loop gain at
+       the lowest frequency is negative, and the bench names the level. Shown on a copy
+       without M19C (Design failures, "Negative DC loop gain at the fast corners").
+     - tests/test_loopgain.py (an analytic loop gain with a right-half-plane pole); loop
+       and loop_rails benches.
+   * - T2
+     - Folding-node headroom: at ff_hot M14 and M18 keep 10 to 44 mV above saturation, M11,
+       M12, M15, M16 17 to 38 mV at the rails.
+     - margin
+     - Not landed: wider M11, M12, M14, M18 and re-centred cascode biases are issue 12,
+       step 1.
+     - issue 12 (a headroom table at every corner); follow rows meanwhile.
+   * - T3
+     - The tail replicas sit deep in triode; switched tails keep 8 to 21 mV at ff_hot.
+     - margin
+     - Not landed: wider tails with the references kept are issue 12, step 1.
+     - issue 12; brownout and loop rows meanwhile.
+   * - T4
+     - Figures in the docs that no bench printed: gm_total near 16 uS, an area comment that
+       said a quarter for a half, a DAC settling claim.
+     - wrong datasheet figures
+     - The datasheet's gm_total is the model bench's printed range, with its run; the DAC
+       comments give only what the startup and trim runs print; the settling claim is gone.
+     - datasheet; the model bench prints gm_min_us and gm_max_us.
+   * - T5
+     - The loop bench judged the running state at mid-supply only, and the start-up bench
+       printed the code-0 follower error without judging it.
+     - a bad state at other levels unseen
+     - The loop bench judges the running state at every level (floating source against its
+       replicas, start-up branch, each tail where its switch lets it run); the start-up
+       bench fails a code-0 follower error over its tolerance.
+     - loop, loop_rails and startup benches; tests/test_bench_io.py.
+   * - T6
+     - No fill plan: the kit's filler lands unevenly on the matched groups.
+     - systematic offset near the rails, handover step
+     - Not landed: no-fill layers over the matched groups and capacitors are issue 12,
+       step 2.
+     - issue 12.
+   * - T7
+     - Dummies do not give the halves of a matched group the same surroundings.
+     - systematic offset, output quiescent current
+     - Not landed: issue 12, step 2.
+     - issue 12.
+   * - T8
+     - Wires cross matched gates (nd1 and nd2 along a DAC row; metal over the P pair).
+     - systematic error
+     - Not landed: issue 12, step 2, with a script check and its test.
+     - issue 12.
+   * - T9
+     - The trim pins reach only gates, with no antenna diode.
+     - gate-oxide damage at chip level
+     - An antenna device on trim0 to trim5 and pd: the drain of an off NMOS (the kit's
+       dantenna stops ngspice at a falling edge; Design failures, "Antenna diodes that
+       stop the simulator").
+     - LVS of the extraction (the devices are drawn); DRC.
+   * - T10
+     - The model's phase margin reads 7 to 10 degrees high.
+     - a loop-settling prediction without the macro's overshoot
+     - Not landed: the Miller zero and an excess-phase pole from block runs are later
+       model work, held in signoff/pending (later-model-repairs).
+     - signoff/pending.
+   * - T11
+     - The model's UGF reads high at every level (output gain dropped, gm read at the
+       pairs' drains).
+     - a locked row near its limit for a fit slip
+     - Not landed: later model work (later-model-repairs).
+     - model_agreement row meanwhile; signoff/pending.
+   * - T12
+     - The model's slew is symmetric where the macro's is not.
+     - wrong slew for large hops
+     - Not landed: later model work (later-model-repairs).
+     - signoff/pending.
+   * - T13
+     - Model parameters not from block runs (idd, the output bias, offset and step).
+     - provenance claim false
+     - Not landed: later model work (later-model-repairs).
+     - signoff/pending.
+   * - T14
+     - The trim search chooses only among three codes and throws away a better code it
+       read.
+     - a trimmable die fails the 0.5 mV row
+     - Not landed: the least error over every code read, with non-monotonic tests, is
+       issue 12, step 1.
+     - issue 12.
+   * - W1
+     - Power-down left paths on: M20 against the decaying class-AB stack, and the kick's
+       sense node floating into its inverter's threshold.
+     - pd_current fails at the cold corners
+     - Every device whose source or drain pd clamps has its gate clamped: vcp to vdd, vcn
+       and vcc to vss, the kick's sense node to vdd; every inverter gate sits at a rail.
+     - powerdown bench at every corner: after 200 us, after a power-down begun in a full
+       slew, and with pd high through the supply ramp.
+   * - W2
+     - The 20 us wake budget did not close: after pd, bias, master, sense and kick all run
+       after the edge.
+     - wake_up fails
+     - The sense node is clamped to vdd in power-down, so the kick arms at once, and the
+       kick lets go on the sensed unit current. The kick stays at the gate-chain bias,
+       0.25 uA, because 1 uA overshot by 140 mV at the output. Ten master copies into ten
+       unit diode stacks halve the unit gates' tail, and every output and control clamp
+       lets go on one edge (Design failures, "Wake kick that overshot", "DAC unit gates
+       that settled slowly" and "Output dip when the clamps let go").
+     - wake bench at every corner, both directions, code 0 and full scale, and a 1 us
+       power-down; its excursion row (50 mV).
+   * - W3
+     - The rail DACs relight slowly from dark.
+     - wake and settling fail on a trimmed part
+     - Not landed: the rail DACs are issue 12.
+     - issue 12.
+   * - W4
+     - A headroom repair by a larger replica drop moves the handover references inward.
+     - brownout row fails; rail trim not orthogonal
+     - Not landed: issue 12 repairs headroom with the references kept.
+     - issue 12; brownout row.
+   * - W5
+     - The model's wake would be too fast: its bias state alone wakes in about 1 us while
+       the trim currents take longer.
+     - a synthesizer simulation gets a wrong wake-up
+     - Partly landed: the model takes pd through a bias state whose time constant comes
+       from a block run of ar_bias waking, and the model bench prints its wake beside the
+       transistors'. The trim state of its own comes with issue 12, held in
+       signoff/pending (model-trim-state).
+     - model bench (tau_wake_us, model_wake_us, transistor_wake_us); signoff/pending.

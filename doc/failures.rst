@@ -135,6 +135,61 @@ Two layout builds at once
   the same two builds by luck. ``make layout`` now gives KLayout its own temporary folder
   under build/.
 
+Model bench stopped by the right-half-plane check
+  The CI run of commit f7a2e6b (2026-12-25) gave no model_agreement figure at any corner:
+  the model bench swept its loops from 20 kHz, above the dominant pole, where T lags by a
+  little more than 90 degrees, so its real part is already negative (T = -0.24 - 46.4j at
+  tt) and the new check took it for a pole in the right half plane. The model bench now
+  sweeps from 10 mHz, as the loop bench does.
+
+Antenna diodes that stop the simulator
+  The trim pins and pd reach only gates, so each got an antenna diode. With the kit's
+  dantenna on pd, ngspice stopped with 'timestep too small' at the end of a falling edge
+  on that pin, also in a deck that held nothing else, and the kit's dpantenna did so once
+  in a wake run. Each of these pins now carries the drain of an off 1/1 NMOS instead,
+  which is a diffusion that the antenna rules count as well.
+
+Output dip when the clamps let go
+  After a wake the gp and gn clamps and the class-AB control clamps are held until the
+  bias is back. At first the PMOS clamps took their gate straight from the slow detector
+  node and the NMOS clamps from an inverter on it, so vcn and gn were freed while gp was
+  still at vdd. M19 then pulled gn up to about 0.6 V and M26 pulled out down before M25
+  could act. The wake bench at ff_cold (``signoff sim`` on the schematic, 2026-12-25,
+  outside CI) printed an excursion of 106 mV on an upward wake against the 50 mV row.
+  rdy and rdyb now come from two inverters in series, so every clamp lets go on the same
+  edge, and the same run printed 31 mV.
+
+Wake kick that overshot
+  The first wake kick was a 1 uA source, as the plan asked. The kick's sense node lets go
+  about 2 us after pd falls, so the kick carried the DAC's unit gates 130 mV past their
+  value and the output 140 mV past its final level. The kick is now the gate-chain bias
+  copy, 0.25 uA, and its inverter is skewed so that it lets go sooner.
+
+DAC unit gates that settled slowly
+  With the 0.25 uA kick the wake bench at tt printed wake_us of 17.2 us and an excursion
+  of 54 mV (``signoff sim`` on the schematic, 2026-12-25, outside CI), both from the unit
+  gates' tail, whose time constant is C nUT / I with the 40 nA master current. Ten master
+  copies now feed ten unit diode stacks, which doubles the current into the gates while
+  the unit stays at (I1 - I2)/5. With the skewed kick inverter the same run printed
+  11.7 us and 32 mV.
+
+Wake overshoot from the sense wire
+  On the first extraction with power-down the wake bench met wake_up but printed an
+  excursion of 51.4 mV at tt, 57.7 mV at ss_hot and 56.7 mV at ff_hot (``signoff sim`` of
+  the extraction, 2026-12-25, outside CI). The DAC kick let go about 4 us later than on
+  the schematic and carried the unit gates 74 mV past their value. The spare stack that
+  drives the sense node sat in the middle of the unit array, so the sense wire ran to the
+  top of the DAC and held 57 fF against the devices' few fF, charged by a few nA. The
+  spare stack now sits beside the sense devices, off the array (its matching does not
+  matter for a half-current threshold), and the wire holds 8.7 fF. The same runs then
+  printed 40.0, 41.2 and 43.8 mV, with wake_up 13.3, 14.5 and 14.6 us.
+
+Power-down run that stalled on ibias
+  The power-down bench's second case (pd rising in a full slew) stopped at ff_cold with
+  'timestep too small' on ibias 0.9 us into the supply ramp, with its 50 ns first step.
+  With a 10 ns first step the case runs through (17.6 s of ngspice time for that case
+  alone, 2026-12-25). A 0.2 us largest step ran through as well, in 24.4 s.
+
 Tool notes
 ----------
 

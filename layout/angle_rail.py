@@ -497,16 +497,16 @@ BUFFER = [
         nmos("M3B", 5, 8, ["tn", "m3x"], "inp"),
         ndummy(5, 8),
         ptap(),
-        nmos("MTN", 8, 4, ["tn", "vss"], "ibias"),
+        nmos("MTN", 8, 4, ["tn", "vss"], "bn"),
         nmos("MB1", 8, 4, ["ibias", "vss"], "ibias"),
-        nmos("MB2", 8, 4, ["bp_tail", "vss"], "ibias"),
-        nmos("MB9", 8, 4, ["vref_hi", "vss"], "ibias"),
+        nmos("MB2", 8, 4, ["bp_tail", "vss"], "bn"),
+        nmos("MB9", 8, 4, ["vref_hi", "vss"], "bn"),
         ptap(),
-        nmos("MB4", 4, 4, ["bp_casc", "vss"], "ibias"),
-        nmos("MRLT", 10, 4, ["rl1", "vss"], "ibias"),
+        nmos("MB4", 4, 4, ["bp_casc", "vss"], "bn"),
+        nmos("MRLT", 10, 4, ["rl1", "vss"], "bn"),
         ptap(),
     ]),
-    Channel(lower=["inp", "inm", "ibias"], upper=["vss", "swl", "tn", "swh", "bn_casc"]),
+    Channel(lower=["inp", "inm", "bn", "ibias"], upper=["vss", "swl", "tn", "swh", "bn_casc"]),
     Row("current-switch NMOS", [
         ptap(),
         ndummy(5, 8),
@@ -527,8 +527,8 @@ BUFFER = [
         ptap(),
         nmos("MRL3 MRL4", 5, 8, ["vref_lo", "rl2", "vref_lo"], "vref_lo"),
         ptap(),
-        nmos("MS1", 6, 4, ["vcp", "vss"], "ibias"),
-        nmos("MS3", 6, 4, ["vfp", "vss"], "ibias"),
+        nmos("MS1", 6, 4, ["vcp", "vss"], "bn"),
+        nmos("MS3", 6, 4, ["vfp", "vss"], "bn"),
         nmos("MF3", 5.25, 6, ["sf3", "vss"], "sf3"),
         nmos("MF4", 2, 1, ["vfn", "sf3"], "vfn"),
         ptap(),
@@ -545,7 +545,30 @@ BUFFER = [
         Resistor("RL", ("rl2", "rl1"), 96, 8),
         Resistor("RH", ("rh1", "rh2"), 96, 8),
     ]),
-    Channel(lower=["ibias", "sf3", "vfn", "su", "fb", "vcn", "vcc", "s23"], upper=["vdd", "tp", "swl", "bp_tail", "bn_casc", "bp_casc"], shared="vref_lo"),
+    Channel(lower=["vref_lo", "sf3", "vfn", "su", "fb", "vcn", "vcc", "s23"], upper=["vss", "pd", "pdb", "pdbt", "bn_casc", "ibias", "rdet", "rdyb", "rdy", "gn", "vcn", "vcc", "vdd", "bp_tail", "bp_casc", "gp", "vcp"], shared="bn"),
+    Row("power-down logic, ready detector and clamps", [
+        ptap(),
+        nmos("MAPD", 1, 1, ["pd", "vss"], "vss", tie=1),
+        nmos("MPI1N MPI2N", 1, 1, ["pdb", "vss", "pdbt"], "pd"),
+        nmos("MPBN MPNC", 1, 1, ["bn", "vss", "bn_casc"], "pd"),
+        nmos("MPASS", 1, 1, ["bn", "ibias"], "pdb"),
+        ptap(),
+        nmos("MRDN", 1, 4, ["vss", "rdet"], "bn"),
+        nmos("MRDC", 1, 1, ["rdet", "vss"], "pd"),
+        nmos("MRDIN MRD2N", 1, 1, ["rdyb", "vss", "rdy"], ["rdet", "rdyb"]),
+        ptap(),
+        nmos("MPGN MPCN", 1, 1, ["gn", "vss", "vcn"], "rdyb"),
+        nmos("MPCC", 1, 1, ["vcc", "vss"], "rdyb"),
+        ptap(),
+        Gap(1.3),
+        ntap(),
+        pmos("MPI1P MPI2P", 1, 1, ["pdb", "vdd", "pdbt"], "pd"),
+        pmos("MPBP MPBC", 1, 1, ["bp_tail", "vdd", "bp_casc"], "pdb"),
+        pmos("MRDIP MRD2P", 1, 1, ["rdyb", "vdd", "rdy"], ["rdet", "rdyb"]),
+        pmos("MPGP MPCP", 1, 1, ["gp", "vdd", "vcp"], "rdy"),
+        ntap(),
+    ]),
+    Channel(lower=["pd", "pdb", "bn", "rdyb", "rdy"], upper=["vdd", "tp", "swl", "bp_tail", "vref_lo", "bn_casc", "bp_casc"], shared="rdet"),
     Row("bias PMOS and switch mirror", [
         ntap(),
         pmos("MTP", 8, 4, alternate("tp", "vdd", 4), "bp_tail"),
@@ -556,6 +579,7 @@ BUFFER = [
         ntap(),
         pmos("MB6", 8, 4, alternate("bn_casc", "vdd", 2), "bp_tail"),
         pmos("MB5", 1, 3.3, ["bp_casc", "vdd"], "bp_casc"),
+        pmos("MRDP", 8, 4, ["rdet", "vdd"], "bp_tail"),
         ntap(),
     ]),
     Channel(lower=["bp_tail", "swl", "bp_casc"], upper=["vdd", "rh1", "vcc", "vfn", "rh2", "vref_hi"]),
@@ -612,10 +636,10 @@ BUFFER = [
 #
 # The unit array is common-centroid about its middle: each code is one stack of two 2/10
 # NMOS in series. 0 to 4 are the binary groups (group k holds 2**k units), d the unit diodes,
-# s the kick's spare unit, x the schematic's dummies and - a shorted dummy. The array has a
-# row of dummies above and below and a short dummy at each row end. Rows go in pairs, the
-# second flipped so that both face one gate channel, and a substrate-tie row runs between
-# pairs. The array's channels follow from its rows.
+# x the schematic's dummies and - a shorted dummy. The array has a row of dummies above and
+# below and a short dummy at each row end. Rows go in pairs, the second flipped so that both
+# face one gate channel, and a substrate-tie row runs between pairs. The array's channels
+# follow from its rows.
 
 ARRAY = [
     "x 4 x",
@@ -624,9 +648,11 @@ ARRAY = [
     "3 3 4",
     "3 2 3",
     "1 d 2",
+    "d - d",
     "d 0 d",
-    "d s d",
-    "2 - 1",
+    "d - d",
+    "d - d",
+    "2 d 1",
     "3 2 3",
     "4 3 3",
     "4 4 4",
@@ -643,8 +669,6 @@ def unit_stack(code, counts):
         return nmos(f"MU{code}_{index}", 2, 10, [f"group{code}", None, "vss"], "unit_gate")
     if code == "d":
         return nmos(f"MD{index + 1}", 2, 10, ["unit_gate", None, "vss"], "unit_gate")
-    if code == "s":
-        return nmos("MKSA MKSB", 2, 10, ["sense", None, "vss"], "unit_gate")
     if code == "x":
         return nmos(f"MX{index}", 2, 10, ["vdd", None, "vss"], "vss", tie=2)
     if code == "-":
@@ -696,23 +720,45 @@ DAC = array_stack()[:-1] + [
              ["gate_hi", "gate_hi", "gate_lo", "gate_lo"]),
         ptap(),
     ]),
-    Channel(lower=["gate_lo"], upper=["vss", "bias_p", "gate_lo", "stack", "tail", "kick_n", "trim0_bar", "trim1_bar", "trim2_bar", "trim3_bar", "trim4_bar", "trim5_bar"], shared="gate_hi"),
-    Row("gate chain, NMOS inverters and replica drive", [
+    Channel(lower=["gate_lo"], upper=["vss", "bias_p", "gate_lo", "stack", "tail", "trim0_bar", "trim1_bar", "trim2_bar", "trim3_bar", "trim4_bar", "trim5_bar", "kick_n", "vdd"], shared="gate_hi"),
+    Row("gate chain, inverters and replica drive", [
         ptap(),
-        nmos("MBN", 1, 4, ["bias_p", "vss"], "ibias"),
+        nmos("MBN", 1, 4, ["bias_p", "vss"], "bn"),
         nmos("MS1 MS2", 2, 4, ["gate_lo", "stack", "vss"], ["gate_lo", "stack"]),
-        nmos("MRT", 2, 4, ["tail", "vss"], "ibias"),
-        nmos("MKIN", 1, 1, ["kick_n", "vss"], "sense"),
+        nmos("MRT", 2, 4, ["tail", "vss"], "bn"),
         nmos("MI0N MI1N", 1, 1, ["trim0_bar", "vss", "trim1_bar"], ["trim0", "trim1"]),
         nmos("MI2N MI3N", 1, 1, ["trim2_bar", "vss", "trim3_bar"], ["trim2", "trim3"]),
         nmos("MI4N MI5N", 1, 1, ["trim4_bar", "vss", "trim5_bar"], ["trim4", "trim5"]),
+        nmos("MKIN", 0.5, 2, ["kick_n", "vss"], "sense"),
+        ptap(),
+        Gap(1.3),
+        ntap(),
+        pmos("MKIP", 1, 0.5, ["kick_n", "vdd"], "sense"),
+        Gap(1.3),
         ptap(),
         Resistor("R1 R2", ("gate_hi", "gate_lo"), 192, 16),
     ]),
-    Channel(lower=["ibias", "gate_lo", "stack", "sense", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"], upper=["vdd", "kick_n", "trim0_bar", "trim1_bar", "trim2_bar", "trim3_bar", "trim4_bar", "trim5_bar", "sign_bus", "group0", "group1", "group2", "group3", "group4", "nd1", "nd2"]),
+    # Sense stays on this one shared track, reached by the kick inverter's gates from below and
+    # the sense drains from above, because it moves on a few nA and its wiring delays the kick.
+    Channel(lower=["bn", "gate_lo", "stack", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"], upper=["vdd", "vss", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "unit_gate"], shared="sense"),
+    Row("antenna devices, clamps and kick sense", [
+        ptap(),
+        nmos("MA0 MA1", 1, 1, ["trim0", "vss", "trim1"], "vss", tie=1),
+        nmos("MA2 MA3", 1, 1, ["trim2", "vss", "trim3"], "vss", tie=1),
+        nmos("MA4 MA5", 1, 1, ["trim4", "vss", "trim5"], "vss", tie=1),
+        ptap(),
+        nmos("MPUG", 1, 1, ["unit_gate", "vss"], "pd"),
+        nmos("MKSB MKSA", 2, 10, ["vss", None, "sense"], "unit_gate"),
+        ptap(),
+        Gap(1.3),
+        ntap(),
+        pmos("MPSE", 1, 1, ["sense", "vdd"], "pdbt"),
+        pmos("MKC2 MKC1", 2, 10, ["sense", None, "vdd"], "drain_hi"),
+        ntap(),
+    ]),
+    Channel(lower=["pdbt", "unit_gate", "pd", "drain_hi"], upper=["vdd", "trim0_bar", "trim1_bar", "trim2_bar", "trim3_bar", "trim4_bar", "trim5_bar", "sign_bus", "group0", "group1", "group2", "group3", "group4", "nd1", "nd2"]),
     Row("switches and PMOS inverters", [
         ntap(),
-        pmos("MKIP", 1, 1, ["kick_n", "vdd"], "sense"),
         pmos("MI0P MI1P", 1, 1, ["trim0_bar", "vdd", "trim1_bar"], ["trim0", "trim1"]),
         pmos("MI2P MI3P", 1, 1, ["trim2_bar", "vdd", "trim3_bar"], ["trim2", "trim3"]),
         pmos("MI4P MI5P", 1, 1, ["trim4_bar", "vdd", "trim5_bar"], ["trim4", "trim5"]),
@@ -725,17 +771,15 @@ DAC = array_stack()[:-1] + [
         pmos("MSA MSB", 1, 1, ["nd1", "sign_bus", "nd2"], ["trim5_bar", "trim5"]),
         ntap(),
     ]),
-    Channel(lower=["trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "trim0_bar", "trim1_bar", "trim2_bar", "trim3_bar", "trim4_bar", "trim5_bar"], upper=["vdd", "drain_lo", "drain_hi"], shared="sense"),
-    Row("pair load and kick sense", [
+    Channel(lower=["trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "trim0_bar", "trim1_bar", "trim2_bar", "trim3_bar", "trim4_bar", "trim5_bar"], upper=["vdd", "drain_lo", "drain_hi"]),
+    Row("pair load", [
         ntap(),
         pmos("MLL", 4, 20, ["drain_lo", "vdd"], "drain_lo"),
         ntap(),
         pmos("MLH", 4, 20, ["vdd", "drain_hi"], "drain_lo"),
         ntap(),
-        pmos("MKC1 MKC2", 2, 10, ["vdd", None, "sense"], "drain_hi"),
-        ntap(),
     ]),
-    Channel(lower=["drain_lo", "drain_hi"], upper=["vdd", "unit_gate", "kick_src"]),
+    Channel(lower=["drain_lo"], upper=["vdd", "unit_gate", "kick_src"]),
     Row("master copies and kick source", [
         ntap(),
         pmos("MC1-3", 2, 10, alternate("unit_gate", "vdd", 3), "drain_hi"),
@@ -757,7 +801,17 @@ DAC = array_stack()[:-1] + [
         pmos("MG", 2, 4, ["gate_hi", "vdd"], "bias_p"),
         ntap(),
     ]),
-    Channel(lower=["drain_hi", "bias_p"]),
+    Channel(lower=["drain_hi"], upper=["vdd", "unit_gate"], shared="bias_p"),
+    Row("master copies and gate-chain clamp", [
+        ntap(),
+        pmos("MC6-8", 2, 10, alternate("unit_gate", "vdd", 3), "drain_hi"),
+        ntap(),
+        pmos("MC9-10", 2, 10, alternate("unit_gate", "vdd", 2), "drain_hi"),
+        ntap(),
+        pmos("MPBI", 1, 1, ["vdd", "bias_p"], "pdbt"),
+        ntap(),
+    ]),
+    Channel(lower=["drain_hi", "pdbt"]),
 ]
 
 REGIONS = [Region("dac", 0.0, 73.0, DAC), Region("buffer", 74.0, 180.0, BUFFER)]
@@ -868,11 +922,11 @@ COLUMNS = {
     ("dac", "group3"): 47.0,
     ("dac", "group4"): 48.0,
     ("dac", "unit_gate"): 50.0,
-    ("dac", "sense"): 55.0,
     ("dac", "vss"): 53.0,
     ("dac", "vdd"): 54.0,
     ("dac", "bias_p"): "MBP.s0",
     ("dac", "kick_n"): "MKIN.s0",
+    ("dac", "pdbt"): 62.0,
     ("dac", "trim5_bar"): "MI4P MI5P.s2",
     ("buffer", "swl"): "M8C M8D.s0",
     ("buffer", "vref_lo"): "MRL1 MRL2.s2",
@@ -880,10 +934,16 @@ COLUMNS = {
     ("buffer", "pd2"): "M1 M2.s0",
     ("buffer", "vcn"): "M24.s0",
     ("buffer", "bn_casc"): "M17.g0",
+    ("buffer", "bn"): 57.0,
+    ("buffer", "vdd"): 38.0,
+    ("buffer", "rdet"): 18.0,
+    ("buffer", "rdyb"): 18.6,
+    ("buffer", "rdy"): 19.2,
 }
 
 # Metal4 bridges between the DAC and the buffer
-BRIDGES = [("vss", 60.0), ("vdd", 61.0), ("ibias", 62.0), ("nd1", 63.0), ("nd2", 64.0)]
+BRIDGES = [("vss", 60.0), ("vdd", 61.0), ("bn", 62.0), ("nd1", 63.0), ("nd2", 64.0), ("pd", 65.0),
+           ("pdbt", 66.0)]
 BRIDGED = {net for net, _ in BRIDGES}
 
 # names in the picture of the macro
@@ -891,7 +951,7 @@ AREAS = {row.name: "trim DAC unit array" for row in Region("dac", 0, 0, DAC).row
          if row.name.startswith(("array row", "substrate ties"))}
 AREAS["Miller capacitors"] = "CM1 and CM2"
 
-LABELS = [(port, port, "buffer") for port in ("vdd", "vss", "inp", "inm", "out", "ibias")]
+LABELS = [(port, port, "buffer") for port in ("vdd", "vss", "inp", "inm", "out", "ibias", "pd")]
 LABELS += [(f"trim{bit}", f"trim{bit}", "dac") for bit in range(6)]
 LABELS += [(net, f"xsumming_{net}", "buffer") for net in ("fa", "fb", "sf1", "sf3", "su")]
 LABELS += [(net, f"xinput_{net}", "buffer") for net in ("swl", "swh", "tn", "tp")]

@@ -12,10 +12,10 @@
 // smooth ramp max(0, x), rounded over v_soft
 `define RAMP(x) (((x) > 40.0 * v_soft) ? (x) : v_soft * ln(1.0 + exp((x) / v_soft)))
 
-module angle_rail(vdd, vss, inp, inm, out, ibias, trim0, trim1, trim2, trim3, trim4, trim5);
-inout vdd, vss, inp, inm, out, ibias, trim0, trim1, trim2, trim3, trim4, trim5;
-electrical vdd, vss, inp, inm, out, ibias, trim0, trim1, trim2, trim3, trim4, trim5;
-electrical integ, pole;
+module angle_rail(vdd, vss, inp, inm, out, ibias, trim0, trim1, trim2, trim3, trim4, trim5, pd);
+inout vdd, vss, inp, inm, out, ibias, trim0, trim1, trim2, trim3, trim4, trim5, pd;
+electrical vdd, vss, inp, inm, out, ibias, trim0, trim1, trim2, trim3, trim4, trim5, pd;
+electrical integ, pole, bias;
 
 // gm_total of both input pairs against input level, ar_input with the summing circuit as its load
 parameter real level_lo = 0.1;
@@ -69,6 +69,14 @@ parameter real r_sink = 100 from (0:inf);
 // supply current at mid-supply, from the tester procedure's run
 parameter real idd = 40e-6 from [0:inf);
 
+// bias state after a wake, a tail copy's current in a block run of ar_bias
+parameter real tau_wake = 1e-6 from (0:inf);
+
+// current into out in power-down with out at vss and at vdd, ar_output with its gates
+// clamped
+parameter real i_off_low = 0.0;
+parameter real i_off_high = 0.0;
+
 // Not fitted: a DC gain that keeps the integrator node defined at DC (the follower
 // error it adds is 1/a0 of the output level), the rounding of the rails and of the
 // trim inputs, and a resistor that stands for the ibias diode (1 V at 2 uA).
@@ -77,9 +85,13 @@ parameter real v_soft = 0.01 from (0:inf);
 parameter real v_logic = 0.02 from (0:inf);
 parameter real r_ibias = 5e5 from (0:inf);
 
-real u, gm, magnitude, sign, error, vd, i_gm, supply, x, target, r_out;
+real u, gm, magnitude, sign, error, vd, i_gm, supply, x, target, r_out, b, level;
 
 analog begin
+    // bias state: tau_wake db/dt = 1 - pd - b
+    I(bias, vss) <+ 1e-6 * (V(bias, vss) - (1.0 - `BIT(pd)) + ddt(tau_wake * V(bias, vss)));
+    b = min(max(V(bias, vss), 0.0), 1.0);
+
     // gm at the input level
     u = min(max((V(inp, vss) - level_lo) / level_step, 0.0), 24.0);
     gm = 0.0
@@ -118,15 +130,17 @@ analog begin
     // transconductor, tanh-limited at its slew current
     vd = V(inp, inm) + error;
     if (vd >= 0.0)
-        i_gm = isat_rise * tanh(gm * vd / isat_rise);
+        i_gm = b * isat_rise * tanh(gm * vd / isat_rise);
     else
-        i_gm = isat_fall * tanh(gm * vd / isat_fall);
+        i_gm = b * isat_fall * tanh(gm * vd / isat_fall);
 
     // Miller integrator: cc dV/dt = i_gm
     // The clamp keeps the node within 0.1 V of the rails, as the gates are in the
     // circuit, so that the output leaves a rail without a long recovery.
     supply = V(vdd, vss);
-    I(integ, vss) <+ -i_gm + gm / a0 * V(integ, vss) + ddt(cc * V(integ, vss));
+    I(integ, vss) <+ -i_gm + b * gm / a0 * V(integ, vss) + ddt(cc * V(integ, vss));
+    // Powered down, the node follows the held output, so that a wake starts from there.
+    I(integ, vss) <+ 1e-6 * (1.0 - b) * V(integ, out);
     I(integ, vss) <+ 1e-3 * (`RAMP(V(integ, vss) - supply - 0.1) - `RAMP(-V(integ, vss) - 0.1));
 
     // second pole
@@ -139,10 +153,14 @@ analog begin
         r_out = r_source;
     else
         r_out = r_sink;
-    I(out, vss) <+ (V(out, vss) - target) / r_out;
+    I(out, vss) <+ b * (V(out, vss) - target) / r_out;
+
+    // leakage with the output stage off
+    level = V(out, vss) / max(supply, v_soft);
+    I(out, vss) <+ (1.0 - b) * (i_off_low + (i_off_high - i_off_low) * level);
 
     // supply and bias pins
-    I(vdd, vss) <+ idd;
+    I(vdd, vss) <+ b * idd;
     I(ibias, vss) <+ V(ibias, vss) / r_ibias;
 end
 

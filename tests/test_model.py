@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
 
 from anglerail import model as fit  # noqa: E402
 from anglerail.errors import MeasurementError  # noqa: E402
-from model import block_text, rows  # noqa: E402
+from bench_io import rows  # noqa: E402
+from model import block_text  # noqa: E402
 
 
 # a synthetic transconductor: two pairs handing over, with peaks at each handover
@@ -133,10 +134,38 @@ def test_card_lists_every_table_point():
     params = fit.Parameters(
         level_lo=0.1, level_step=0.1, gm=tuple([16e-6] * fit.TABLE_POINTS), cc=2.5e-12,
         fp2=4e6, isat_rise=4e-6, isat_fall=4e-6, offset0=1e-3, shift_clear=0.5e-3,
-        shift_set=-0.5e-3, r_source=50, r_sink=40, idd=40e-6)
+        shift_set=-0.5e-3, r_source=50, r_sink=40, idd=40e-6, tau_wake=1e-6,
+        i_off_low=-1e-12, i_off_high=1e-12)
     card = params.card("armodel")
     assert card.startswith(".model armodel angle_rail")
     assert f"gm_{fit.TABLE_POINTS - 1:02d}=" in card
+
+    # every card parameter is one the model declares
+    source = (Path(__file__).parent.parent / "model/angle_rail.va").read_text()
+    for line in card.splitlines()[1:]:
+        name = line.split()[1].split("=")[0]
+        assert f"parameter real {name} " in source
+
+
+def test_wake_time_constant_of_a_known_exponential():
+    time = np.linspace(0, 20e-6, 2001)
+    edge, tau = 2e-6, 1.5e-6
+    current = np.where(time < edge, 1e-12, 2e-6 * (1 - np.exp(-(time - edge) / tau)))
+    assert fit.wake_time_constant(time, current, edge) == pytest.approx(tau, rel=0.01)
+
+
+def test_wake_time_constant_refuses_bad_records():
+    time = np.linspace(0, 20e-6, 2001)
+    edge = 2e-6
+    # still rising at the end of the record
+    slow = 2e-6 * (1 - np.exp(-(time - edge).clip(0) / 20e-6))
+    with pytest.raises(MeasurementError, match="settled"):
+        fit.wake_time_constant(time, slow, edge)
+    # lit before the edge
+    with pytest.raises(MeasurementError, match="dark"):
+        fit.wake_time_constant(time, np.full_like(time, 2e-6), edge)
+    with pytest.raises(MeasurementError, match="points after"):
+        fit.wake_time_constant(time, slow, 30e-6)
 
 
 def test_card_matches_the_model_source():

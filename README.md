@@ -11,8 +11,8 @@ The circuit follows "A 3V Rail-to-Rail CMOS Operational Amplifier" (sections "In
 and "Output stage") and keeps its device names M1 to M28 in the netlist comments.
 
 ```
-            ibias        trim5..trim0
-              |               |
+          ibias  pd      trim5..trim0
+              |   |           |
           +--------+     +-----------+
           | ar_bias|---->| ar_trimdac|--- sinks into nd1 or nd2 ---+
           +--------+     +-----------+                             |
@@ -91,6 +91,15 @@ What is not built or not met yet stands in `signoff/pending`, which `make check`
 | out | output | 0.1 V to VDD-0.1 V into 20 pF, up to 50 uA either way |
 | ibias | input | 2 uA into an on-chip NMOS diode, about 0.75 V; not counted in the supply current |
 | trim5..trim0 | input | CMOS levels at VDD; trim5 is the sign, trim4..trim0 the magnitude; code 0 injects nothing |
+| pd | input | CMOS level at VDD; high powers the buffer down and leaves out high-impedance |
+
+With pd high every bias line and both output gates are clamped, so the buffer draws
+nanoamperes besides the ibias current, and out floats on its load with nanoamperes of
+leakage. Two buffers can therefore share one tuning line. When pd falls, the bias comes
+back first, the output stage is released on one edge once the tail bias carries half its
+current, and a kick recharges the trim DAC, so the output is back within 1 mV of its
+trimmed level within the wake-up figure. The trim code is held by the tester through
+power-down.
 
 The tester procedure reads the output error at mid-supply for code 0 and takes the sign from
 it, then finds the magnitude by successive approximation and checks the neighbouring codes.
