@@ -38,7 +38,8 @@ while bits < 2
   alterparam bit = $&bits
   reset
   let stop_time = ramp_time + 100u + 400u * bits
-  tran $&max_step $&stop_time uic
+  * a 10 ns first step: with 200 ns the ramp stalled on ibias under the planted start-up fault
+  tran 10n $&stop_time 0 $&max_step uic
   wrdata startup_$&bits v(vdd) v(src) v(out) v(ibias) v(xdut.bp_tail) v(xdut.xsumming.fa) v(xdut.xsumming.sf1) v(xdut.xsumming.fb) v(xdut.xsumming.sf3) v(xdut.xsumming.su) v(xdut.xinput.swl) v(xdut.xinput.swh) v(xdut.xtrim.unit_gate)
   rusage time
   let bits = bits + 1

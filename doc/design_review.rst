@@ -252,7 +252,8 @@ says so and names the issue or pending row that holds it.
      - An antenna device on trim0 to trim5 and pd: the drain of an off NMOS (the kit's
        dantenna stops ngspice at a falling edge; Design failures, "Antenna diodes that
        stop the simulator").
-     - LVS of the extraction (the devices are drawn); DRC.
+     - LVS of the extraction (the devices are drawn) and DRC. signoff's DRC does not run
+       the kit's antenna rules, so no antenna check stands behind the row.
    * - T10
      - The model's phase margin reads 7 to 10 degrees high.
      - a loop-settling prediction without the macro's overshoot

@@ -184,11 +184,15 @@ Wake overshoot from the sense wire
   matter for a half-current threshold), and the wire holds 8.7 fF. The same runs then
   printed 40.0, 41.2 and 43.8 mV, with wake_up 13.3, 14.5 and 14.6 us.
 
-Power-down run that stalled on ibias
+Ramps that stalled on ibias
   The power-down bench's second case (pd rising in a full slew) stopped at ff_cold with
   'timestep too small' on ibias 0.9 us into the supply ramp, with its 50 ns first step.
   With a 10 ns first step the case runs through (17.6 s of ngspice time for that case
-  alone, 2026-12-25). A 0.2 us largest step ran through as well, in 24.4 s.
+  alone, 2026-12-25). A 0.2 us largest step ran through as well, in 24.4 s. The CI run of
+  commit 9a81286 then missed the planted start-up fault: under it, the start-up bench's
+  1 ms ramp at ff_cold and full scale stopped the same way at 306 us, so that corner gave
+  no figure instead of a failing one. The start-up bench now takes a 10 ns first step too,
+  and that run went through in 28.2 s.
 
 Tool notes
 ----------
