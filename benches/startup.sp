@@ -23,6 +23,11 @@ Vpd pd 0 0
 Xdut vdd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 pd angle_rail
 Cload out 0 20p
 
+* A 1 Tohm shunt on every node. Without it the ramp stopped on ibias near 1.1 to 1.4 V,
+* where the pass device to bn turns on, at ss_cold or under the planted start-up fault at
+* ff_cold, whatever first step was tried. It adds picoamperes against the DAC's 8 nA units.
+.option rshunt=1e12
+
 .control
 save v(vdd) v(src) v(out) v(ibias) v(xdut.bp_tail)
 save v(xdut.xsumming.fa) v(xdut.xsumming.sf1) v(xdut.xsumming.fb) v(xdut.xsumming.sf3)
@@ -38,8 +43,7 @@ while bits < 2
   alterparam bit = $&bits
   reset
   let stop_time = ramp_time + 100u + 400u * bits
-  * a 10 ns first step: with 200 ns the ramp stalled on ibias under the planted start-up fault
-  tran 10n $&stop_time 0 $&max_step uic
+  tran $&max_step $&stop_time uic
   wrdata startup_$&bits v(vdd) v(src) v(out) v(ibias) v(xdut.bp_tail) v(xdut.xsumming.fa) v(xdut.xsumming.sf1) v(xdut.xsumming.fb) v(xdut.xsumming.sf3) v(xdut.xsumming.su) v(xdut.xinput.swl) v(xdut.xinput.swh) v(xdut.xtrim.unit_gate)
   rusage time
   let bits = bits + 1

@@ -191,8 +191,14 @@ Ramps that stalled on ibias
   alone, 2026-12-25). A 0.2 us largest step ran through as well, in 24.4 s. The CI run of
   commit 9a81286 then missed the planted start-up fault: under it, the start-up bench's
   1 ms ramp at ff_cold and full scale stopped the same way at 306 us, so that corner gave
-  no figure instead of a failing one. The start-up bench now takes a 10 ns first step too,
-  and that run went through in 28.2 s.
+  no figure instead of a failing one. With a 10 ns first step that run went through, but
+  in the CI run of commit 256311d the fault-free macro then stopped the same way at ss_cold
+  (1 ms ramp, full scale, 436 us), and a 50 ns first step brought the fault's stop back.
+  Both stops fall where vdd reaches 1.1 to 1.4 V and the pass device from ibias to bn
+  turns on, with bn floating until then. The start-up bench now puts a 1 Tohm shunt on
+  every node (ngspice's rshunt) and keeps its first step. Both decks then ran through,
+  each in about 55 s of ngspice time. The power-down bench cannot take the shunt, because
+  its figures are in picoamperes.
 
 Tool notes
 ----------
