@@ -2,9 +2,10 @@ angle-rail datasheet
 ====================
 
 angle-rail is a rail-to-rail class-AB unity-gain buffer for IHP SG13G2, built from sg13_hv
-MOS only and delivered as one drawn hard macro (cell ``angle_rail``, 180.6 by 165.8 um). It
+MOS only and delivered as one drawn hard macro (cell ``angle_rail``, 180.6 by 190.7 um). It
 drives the varactor tuning voltage of a synthesizer into 20 pF. Two complementary input
-pairs with 1:3 current switches keep gm_total near 16 uS from 0.1 V to VDD-0.1 V, so the
+pairs with 1:3 current switches keep gm_total within 1.2 to 1 from 0.1 V to VDD-0.1 V
+(14.7 to 17.5 uS at tt in the model bench's table, CI run of commit 88dd3ea), so the
 unity-gain frequency stays within 1.6 to 1 over the input range and the tuning loop settles
 the same way on every channel. A folded-cascode summing circuit with a floating class-AB
 control drives the common-source output pair M25 and M26, compensated by two 1.25 pF MIM
@@ -58,16 +59,16 @@ Normal operation
 Connect inm to out at the load, feed 2 uA into ibias and hold the trim pins at the code
 found by the tester procedure. The output follows inp within the follower error of the
 table and settles a 1 V step to 1 mV within its settling figure. In the CI run of commit
-b41dabe the model bench put the slew at 1.37 V/us (ss_hot) to 1.81 V/us (ff_cold) while
-both pairs work, 1.58 V/us at tt. After power-up the buffer, its floating current source and the trim DAC are running
-within the start-up figure of the table.
+88dd3ea the model bench put the slew at 1.37 V/us (ss_hot) to 1.81 V/us (ff_cold) while
+both pairs work, 1.58 V/us at tt. After power-up the buffer, its floating current source
+and the trim DAC are running within the start-up figure of the table.
 
 The tester procedure reads the output error at mid-supply for code 0, takes the sign from
 it, finds the magnitude by successive approximation and checks the neighbouring codes. An
 offset beyond the 31-step full scale is reported as out of range with the full-scale code.
 The same run read a trim step of 0.575 mV at tt, 0.51 mV at ff_cold and 0.64 mV at
-ss_hot, equal for both signs within 0.1 uV. The procedure is ``anglerail.trim.search``, which takes a function that sets a code
-and returns the measured error in volts.
+ss_hot, equal for both signs within 0.3 uV. The procedure is ``anglerail.trim.search``,
+which takes a function that sets a code and returns the measured error in volts.
 
 Power-down
 ----------
@@ -203,11 +204,12 @@ runs and writes it as ``angle_rail.model`` in its run folder. Its parameters are
      - ar_output with its clamps on, out held by a source
 
 The model does not show the floating-current limit on one slew direction near a rail, the
-summing mirror's doublet (its phase margin reads 7.9 to 9.9 degrees high over the five
-corners in that run), noise or supply rejection. Its unity-gain frequency reads 3 to 9% high
-between the end levels and up to 12.9% high at the levels 0.1 V from a rail, where the
-output devices leave saturation and the second pole moves in. It serves for loop settling and for long records that the transistors
-would take hours to run.
+summing mirror's doublet (its phase margin reads up to 8.3 to 9.7 degrees high over the
+five corners in the CI run of commit 88dd3ea), noise or supply rejection. In that run its
+unity-gain frequency read 3 to 9% high between the end levels and up to 12.8% high at the
+levels 0.1 V from a rail, where the output devices leave saturation and the second pole
+moves in. It serves for loop settling and for long records that the transistors would take
+hours to run.
 
 Views
 -----

@@ -27,57 +27,91 @@ and "Output stage") and keeps its device names M1 to M28 in the netlist comments
 
 The whole buffer and its trim DAC are drawn as one flat cell by `layout/angle_rail.py`
 (`make layout`), from the kit's PCells placed in rows and wired from an explicit table of
-nets and tracks: 180.6 by 165.8 um, 29,943 um2, DRC clean and LVS matched.
+nets and tracks: 180.6 by 190.7 um, 34,450 um2, DRC clean and LVS matched.
 
 ![The drawn macro](doc/layout.png)
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit b41dabe on 2026-12-25,
-which ran `signoff run` on both configurations in 28.2 minutes: five corners, 20 mismatch
+Every figure below comes from `.ci/run` on a clean clone of commit 88dd3ea on 2026-12-26,
+which ran `signoff run` on both configurations in 26.8 minutes: five corners, 20 mismatch
 samples where a row has samples. Every transistor figure is of the extracted layout (C only).
 The specification asks for the loop rows on the extracted layout and for the others on the
 schematic or the transistors; the extraction holds every device of the schematic and its
 wiring, so it is used for all of them. The model row compares the Verilog-A model, fitted
 from the model bench's own block runs, with the extracted macro. `signoff/angle_rail.toml`
-ends SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) has the least, typical and greatest
-figure of each row, and the curves.
+ends SIGNOFF OPEN, only on offset_trimmed_rails, the trim point near each rail that the
+next issue builds, and `signoff/angle_rail_layout.toml` ends SIGNOFF PASS. The datasheet has
+the least, typical and greatest figure of each row, and the curves.
 
-| Row | Specification's limit | Worst figure | Where | View |
+| Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| Supply current, input at mid-supply | at most 50 uA | 40.08 uA | tt | extracted |
-| Unity-gain frequency, least | at least 500 kHz | 692.6 kHz | ss_hot | extracted |
-| UGF ratio, 0.1 V to VDD-0.1 V | at most 1.6 | 1.192 | ff_hot | extracted |
-| Phase margin, least | at least 50 deg | 64.07 deg | ff_hot | extracted |
-| Offset after trim | at most 0.5 mV | 0.292 mV | tt sample 10 | extracted |
-| Offset before trim (reported) | none | 5.27 mV | tt, 20 samples | extracted |
-| Settling of a 1 V step to 1 mV | at most 8 us | 1.275 us | ss_hot | extracted |
+| Supply current, input at mid-supply | at most 50 uA | 40.37 uA | tt | extracted |
+| Unity-gain frequency, least | at least 500 kHz | 692.1 kHz | ss_hot | extracted |
+| UGF ratio, 0.1 V to VDD-0.1 V | at most 1.6 | 1.193 | ff_hot | extracted |
+| Phase margin, least | at least 50 deg | 63.88 deg | ff_hot | extracted |
+| Offset after trim | at most 0.5 mV | 0.254 mV | tt sample 9 | extracted |
+| Offset before trim (reported) | none | 8.01 mV | tt sample 12 | extracted |
+| Settling of a 1 V step to 1 mV | at most 8 us | 1.28 us | ss_hot | extracted |
 | Headroom to vdd, sourcing 50 uA | at most 150 mV | 4.05 mV | ss_hot | extracted |
-| Headroom to vss, sinking 50 uA | at most 150 mV | 3.21 mV | ss_hot | extracted |
+| Headroom to vss, sinking 50 uA | at most 150 mV | 3.23 mV | ss_hot | extracted |
 | Follower error, typical corner | at most 2 mV | 0.196 mV | tt | extracted |
 | Follower error, every corner | at most 5 mV | 0.375 mV | ff_hot | extracted |
-| Start-up, code 0 and full scale | at most 50 us | 14.6 us | ff_hot, 10 us ramp | extracted |
-| Model against transistors, UGF | at most 15 % | 12.95 % | ff_hot, 3.5 V level | model and extracted |
-| Trimmed offset drift, -40 to 85 C (stretch) | at most 1 mV | 0.206 mV | tt sample 18 | extracted |
-| Offset step at the handover (stretch) | at most 2 mV | 2.36 mV, missed | tt sample 10 | extracted |
-| Brown-out release (own row) | at most 2.8 V | 2.778 V | ss_hot | extracted |
+| Start-up, code 0 and full scale | at most 50 us | 11.01 us | ss_cold, 10 us ramp | extracted |
+| Supply current in power-down | at most 1 uA | 2.2 nA | ff_hot | extracted |
+| Wake-up from power-down | at most 20 us | 14.59 us | ff_hot | extracted |
+| Offset after trim at both rail points | at most 0.5 mV | not built, pending | | |
+| Model against transistors, UGF | at most 15 % | 12.82 % | ff_hot | model and extracted |
+| Trimmed offset drift, -40 to 85 C (stretch) | at most 1 mV | 0.321 mV | tt sample 12 | extracted |
+| Offset step at the handover (stretch) | at most 2 mV | 2.10 mV, missed | tt sample 14 | extracted |
+| Brown-out release (own row) | at most 2.8 V | 2.779 V | ss_hot | extracted |
+| UGF ratio at 0.1 V, mid-supply and VDD-0.1 V (own row) | at most 1.6 | 1.058 | ss_cold | extracted |
+| Out leakage in power-down, out at 0 V and VDD (own row) | at most 10 nA | 1.37 nA | ff_hot | extracted |
+| Output excursion during a wake (own row) | at most 50 mV | 46.1 mV | ff_cold | extracted |
 
-The same CI run passes DRC, LVS and the follower row on the extracted macro alone in
+Every limit above is the specification's, except the own rows, which are ours. The same CI
+run passes DRC, LVS and the follower row on the extracted macro alone in
 `signoff/angle_rail_layout.toml`, and catches the three planted faults. A start-up sense
 device drawn with its source on the gate it senses fails the startup row. The three output
-units of M10 drawn onto their own diode's drain fail the UGF ratio at every corner (2.19 to
-2.354), and the model bench follows them: run at tt on the patched commit 7d21927, its gm table
-at 0.1 V fell from 15.8 to 7.7 uS.
-The P input pair drawn in a vdd well fails LVS. Both circuit faults are patched into the
-schematic and the layout alike. Our own count of LU.b and the wide-metal spacing rules
-(`layout/rules.py`) is not a figure of the circuit, so it is no signoff row: `make check`
-runs it with `--strict` on the built GDS before the sign-off, and any violation fails CI.
-It finds none. The crossing corners
-(sf, fs, fast and hot at 3.0 V, slow and cold at 3.6 V, passives against transistors) are
-run outside CI by `make crossings`, which writes `doc/crossings.rst`. Its run of 2026-12-25
-on the extraction met every row at every crossing, with the least phase margin 63.9 deg
-(ff, 3.0 V, 85 C) and the highest brown-out release 2.726 V (ss and hot with the passives at
-bcs).
+units of M10 drawn onto their own diode's drain fail the UGF ratio at 0.1 V, mid-supply and
+VDD-0.1 V, the own row of the short loop_rails bench, at every corner. The P input pair
+drawn in a vdd well fails LVS. Both circuit faults are patched into the schematic and the
+layout alike. Our own count of LU.b and the wide-metal spacing rules (`layout/rules.py`) is
+not a figure of the circuit, so it is no signoff row: `make check` runs it with `--strict`
+on the built GDS before the sign-off, and any violation fails CI. It finds none. The
+crossing corners (sf, fs, fast and hot at 3.0 V, slow and cold at 3.6 V, passives against
+transistors) are run outside CI by `make crossings`. Its last run, of 2026-12-25 on the
+extraction before power-down was added, met every row at every crossing, with the least
+phase margin 63.9 deg (ff, 3.0 V, 85 C) and the highest brown-out release 2.726 V (ss and
+hot with the passives at bcs). It has not been run on the macro with power-down.
+
+The CI run took 26.8 minutes, over our aim of 20 minutes on 8 cores. The models
+configuration's benches took 1228 s of the run and 9,230 CPU seconds between them, so they
+kept all 8 cores busy. Each bench's CPU seconds in that run, as the benches print them
+(ngspice's own time for decks, the command's with its children for the command benches):
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Total |
+|---|---|---|---|---|---|---|
+| supply | 21 | | | | | 21 |
+| loop | 292 | 265 | 247 | 347 | 303 | 1455 |
+| loop_rails | 15 | 15 | 14 | 16 | 14 | 75 |
+| settle | 27 | 69 | 18 | 69 | 21 | 204 |
+| swing | 25 | 104 | 26 | 106 | 25 | 284 |
+| follow | 68 | 154 | 53 | 175 | 64 | 514 |
+| startup, two ramps | 10 runs of 60 to 72 | | | | | 673 |
+| brownout | 57 | 59 | 57 | 56 | 54 | 283 |
+| powerdown | 19 | 22 | 18 | 20 | 18 | 98 |
+| wake | 75 | 80 | 67 | 79 | 69 | 370 |
+| model | 449 | 428 | 395 | 512 | 454 | 2238 |
+| trim, 20 samples at tt | 42 to 117 each | | | | | 989 |
+| handover, 20 samples at tt | 27 to 42 each | | | | | 746 |
+| drift, 20 samples at tt | 43 to 130 each | | | | | 1278 |
+
+The loop bench and the model bench's transistor loop take their DC point at each of 63
+levels from a 10 us transient that starts from zero, and that transient is most of their
+time. A shorter one does not reach DC: with 2 us the output sat 12.6 mV off its level
+at 0.1 V (the loop deck of the extraction at ff_cold, 2026-12-26, outside CI), so the transient was kept. The aim stays open in
+signoff/pending.
 
 What is not built or not met yet stands in `signoff/pending`, which `make check` prints.
 
@@ -135,8 +169,11 @@ An integrator takes these views:
 
 The model's parameters come from the model bench's own block runs at the corner it is given
 (ar_input loaded by ar_summing for the gm table, the kit's cap_cmim, ar_output with the
-20 pF load, and the tester procedure on the macro), never from the loop bench that it is
-compared with. The datasheet (`doc/datasheet.rst`) lists them.
+20 pF load and with its clamps on, ar_bias waking, and the tester procedure on the macro),
+never from the loop bench that it is compared with. The datasheet lists them. The model
+takes pd through a bias state alone: in the CI run above it woke in 2.8 to 3.3 us where the
+extracted macro took 6.9 to 8.0 us at code 0 (model_wake_us and transistor_wake_us of the
+model bench), and the trim currents' own state is still to come (signoff/pending).
 
 The macro holds no synthesised logic: the trim pins drive inverters inside the DAC and
 nothing is clocked. There is therefore no OpenROAD flow, no logic bench and no logic fault.
