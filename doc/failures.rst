@@ -162,7 +162,8 @@ Output dip when the clamps let go
 Wake kick that overshot
   The first wake kick was a 1 uA source, as the plan asked. The kick's sense node lets go
   about 2 us after pd falls, so the kick carried the DAC's unit gates 130 mV past their
-  value and the output 140 mV past its final level. The kick is now the gate-chain bias
+  value and the output 140 mV past its final level (the wake bench on the schematic at tt,
+  ``signoff sim``, 2026-12-25, outside CI). The kick is now the gate-chain bias
   copy, 0.25 uA, and its inverter is skewed so that it lets go sooner.
 
 DAC unit gates that settled slowly
