@@ -184,7 +184,8 @@ def bias_wake(vdd):
 Vdd vdd 0 {vdd}
 Iib 0 ibias dc 2u
 Vpd pd 0 pwl(0 {vdd} {edge} {vdd} {edge + 10e-9} 0)
-Xbias vdd 0 ibias bp_tail vref_hi vref_lo bp_casc bn_casc bn pd pdb pdbt rdy rdyb ar_bias
+Xbias vdd 0 ibias bp_tail vref_hi vref_lo bp_casc bn_casc bn pd pdb pdbt rdy rdyb tp ar_bias
+Ctp tp 0 1p
 Xcopy tail bp_tail vdd vdd sg13_hv_pmos w=32u l=4u ng=4
 Vtail tail 0 {vdd / 2}
 .control
@@ -233,8 +234,8 @@ Vdd vdd 0 {vdd}
 Iib 0 ibias dc 2u
 Vinp inp 0 dc {{level+vd/2}} ac 0.5
 Vinm inm 0 dc {{level-vd/2}} ac 0.5 180
-Xbias vdd 0 ibias bp_tail vref_hi vref_lo bp_casc bn_casc bn 0 pdb pdbt rdy rdyb ar_bias
-Xinput vdd 0 inp inm nd1i nd2i pd1i pd2i bn bp_tail vref_hi vref_lo ar_input
+Xbias vdd 0 ibias bp_tail vref_hi vref_lo bp_casc bn_casc bn 0 pdb pdbt rdy rdyb tp ar_bias
+Xinput vdd 0 inp inm nd1i nd2i pd1i pd2i bn bp_tail vref_hi vref_lo tp ar_input
 Vnd1 nd1 nd1i 0
 Vnd2 nd2 nd2i 0
 Vpd1 pd1i pd1 0

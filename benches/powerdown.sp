@@ -1,10 +1,12 @@
-* angle-rail power-down: supply current after 200 us with pd high, and the leakage at out
+* angle-rail power-down: supply current after 200 us with pd high, the leakage at out, and
+* the output's step at entry
 
 .param case=0
 .param pd_ramp=0 vstart={vdd/2} vend={vdd/2} rforce=1e12 vforce=0
 .param ramp=10u tpd=30u
 .csparam stop_time={tpd+200u}
 .csparam vdd_level={vdd}
+.csparam tpd_time={tpd}
 
 * supply ramp, then idle
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -33,6 +35,9 @@ let v_high = vdd_level - 0.1
 let t_idd = stop_time - 5u
 let t_low_from = stop_time - 105u
 let t_low_to = stop_time - 100u
+let t_entry = tpd_time
+let t_entry_end = tpd_time + 5u
+let entry_stop = tpd_time + 6u
 
 * mid-supply, a full slew interrupted, pd high through the ramp, then out forced
 let index = 0
@@ -61,8 +66,32 @@ while index < 4
   let leak_low_na = -force_low * 1e9
   let leak_high_na = -force_high * 1e9
   echo "case $&index $&idd_ua $&out_end $&leak_low_na $&leak_high_na"
+  if index eq 0
+    meas tran entry_held find v(out) at=$&t_entry
+    meas tran entry_end find v(out) at=$&t_entry_end
+    meas tran entry_max max v(out) from=$&t_entry to=$&t_entry_end
+    meas tran entry_min min v(out) from=$&t_entry to=$&t_entry_end
+    echo "entry $&v_mid $&entry_held $&entry_end $&entry_max $&entry_min"
+  end
   rusage time
   let index = index + 1
+end
+
+* the held output's step over the first 5 us after pd rises, near each rail
+alterparam rforce = 1e12
+alterparam vforce = 0
+alterparam pd_ramp = 0
+foreach level 0.1 $&v_high
+  alterparam vstart = $level
+  alterparam vend = $level
+  reset
+  tran 10n $&entry_stop 0 1u uic
+  meas tran entry_held find v(out) at=$&t_entry
+  meas tran entry_end find v(out) at=$&t_entry_end
+  meas tran entry_max max v(out) from=$&t_entry to=$&t_entry_end
+  meas tran entry_min min v(out) from=$&t_entry to=$&t_entry_end
+  echo "entry $level $&entry_held $&entry_end $&entry_max $&entry_min"
+  rusage time
 end
 .endc
 .end

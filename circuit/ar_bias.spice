@@ -1,6 +1,6 @@
 * angle-rail bias: ibias mirrors, cascode biases, current-switch references, power-down
 
-.subckt ar_bias vdd vss ibias bp_tail vref_hi vref_lo bp_casc bn_casc bn pd pdb pdbt rdy rdyb
+.subckt ar_bias vdd vss ibias bp_tail vref_hi vref_lo bp_casc bn_casc bn pd pdb pdbt rdy rdyb tp
 
 * ibias diode
 * Same W and L as the N tail, so its copies need no ratio. It stays on its pin in power-down,
@@ -75,12 +75,23 @@ XRL rl2 rl1 vss rppd w=0.5u l=96u
 XMRLT rl1 bn vss vss sg13_hv_nmos w=10u l=4u
 
 * vref_hi: mirror image below vdd
-XMB9 vref_hi bn vss vss sg13_hv_nmos w=8u l=4u
+* MB9 takes its current from bp_tail through a quarter-size copy, so the replica never sinks
+* before its source MRHT conducts on a wake. Fed from bn, it pulled vref_hi 2 V down in the
+* half microsecond between the two lines' returns, and M5 took tp below vss.
+XMB9P b9 bp_tail vdd vdd sg13_hv_pmos w=8u l=4u
+XMB9D b9 b9 vss vss sg13_hv_nmos w=2u l=4u
+XMB9 vref_hi b9 vss vss sg13_hv_nmos w=8u l=4u
 XMRH1 vref_hi vref_hi rh2 rh2 sg13_hv_pmos w=8u l=6.5u
 XMRH2 vref_hi vref_hi rh2 rh2 sg13_hv_pmos w=8u l=6.5u
 XMRH3 vref_hi vref_hi rh2 rh2 sg13_hv_pmos w=8u l=6.5u
 XMRH4 vref_hi vref_hi rh2 rh2 sg13_hv_pmos w=8u l=6.5u
 XRH rh1 rh2 vss rppd w=0.5u l=96u
 XMRHT rh1 bp_tail vdd vdd sg13_hv_pmos w=40u l=4u ng=5
+
+* vref_hi onto tp until the bias is back, which holds M5 off without moving tp
+* Left floating, vref_hi followed tp down through M5's 1 pF of gate, and out moved 6 to
+* 18 mV at entry near vdd; clamped to vdd, it lifted tp and out moved 10 to 12 mV the
+* other way (Design failures, "Output step at power-down entry").
+XMCRH vref_hi rdy tp vdd sg13_hv_pmos w=1u l=1u
 
 .ends ar_bias

@@ -1,6 +1,6 @@
 * angle-rail input stage: complementary pairs with 1:3 current switches
 
-.subckt ar_input vdd vss inp inm nd1 nd2 pd1 pd2 bn bp_tail vref_hi vref_lo
+.subckt ar_input vdd vss inp inm nd1 nd2 pd1 pd2 bn bp_tail vref_hi vref_lo tp
 
 * NMOS pair M3 M4
 * Two 5/8 devices in series give 80 um2 at W/L 0.31, gm/Id near 9 at 1 uA and tt.

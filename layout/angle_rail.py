@@ -500,13 +500,13 @@ BUFFER = [
         nmos("MTN", 8, 4, ["tn", "vss"], "bn"),
         nmos("MB1", 8, 4, ["ibias", "vss"], "ibias"),
         nmos("MB2", 8, 4, ["bp_tail", "vss"], "bn"),
-        nmos("MB9", 8, 4, ["vref_hi", "vss"], "bn"),
+        nmos("MB9", 8, 4, ["vref_hi", "vss"], "b9"),
         ptap(),
         nmos("MB4", 4, 4, ["bp_casc", "vss"], "bn"),
         nmos("MRLT", 10, 4, ["rl1", "vss"], "bn"),
         ptap(),
     ]),
-    Channel(lower=["inp", "inm", "bn", "ibias"], upper=["vss", "swl", "tn", "swh", "bn_casc"]),
+    Channel(lower=["inp", "inm", "bn", "ibias", "b9"], upper=["vss", "swl", "tn", "swh", "bn_casc"]),
     Row("current-switch NMOS", [
         ptap(),
         ndummy(5, 8),
@@ -545,7 +545,7 @@ BUFFER = [
         Resistor("RL", ("rl2", "rl1"), 96, 8),
         Resistor("RH", ("rh1", "rh2"), 96, 8),
     ]),
-    Channel(lower=["vref_lo", "sf3", "vfn", "su", "fb", "vcn", "vcc", "s23"], upper=["vss", "pd", "pdb", "pdbt", "bn_casc", "ibias", "rdet", "rdyb", "rdy", "gn", "vcn", "vcc", "vdd", "bp_tail", "bp_casc", "gp", "vcp"], shared="bn"),
+    Channel(lower=["vref_lo", "sf3", "vfn", "su", "fb", "vcn", "vcc", "s23"], upper=["vss", "pd", "pdb", "pdbt", "bn_casc", "ibias", "rdet", "rdyb", "rdy", "gn", "vcn", "vcc", "b9", "vdd", "bp_tail", "bp_casc", "gp", "vcp", "vref_hi", "tp"], shared="bn"),
     Row("power-down logic, ready detector and clamps", [
         ptap(),
         nmos("MAPD", 1, 1, ["pd", "vss"], "vss", tie=1),
@@ -560,15 +560,18 @@ BUFFER = [
         nmos("MPGN MPCN", 1, 1, ["gn", "vss", "vcn"], "rdyb"),
         nmos("MPCC", 1, 1, ["vcc", "vss"], "rdyb"),
         ptap(),
+        nmos("MB9D", 2, 4, ["b9", "vss"], "b9"),
+        ptap(),
         Gap(1.3),
         ntap(),
         pmos("MPI1P MPI2P", 1, 1, ["pdb", "vdd", "pdbt"], "pd"),
         pmos("MPBP MPBC", 1, 1, ["bp_tail", "vdd", "bp_casc"], "pdb"),
         pmos("MRDIP MRD2P", 1, 1, ["rdyb", "vdd", "rdy"], ["rdet", "rdyb"]),
         pmos("MPGP MPCP", 1, 1, ["gp", "vdd", "vcp"], "rdy"),
+        pmos("MCRH", 1, 1, ["vref_hi", "tp"], "rdy"),
         ntap(),
     ]),
-    Channel(lower=["pd", "pdb", "bn", "rdyb", "rdy"], upper=["vdd", "tp", "swl", "bp_tail", "vref_lo", "bn_casc", "bp_casc"], shared="rdet"),
+    Channel(lower=["pd", "pdb", "bn", "rdyb", "b9", "rdy"], upper=["vdd", "tp", "swl", "bp_tail", "vref_lo", "bn_casc", "bp_casc"], shared="rdet"),
     Row("bias PMOS and switch mirror", [
         ntap(),
         pmos("MTP", 8, 4, alternate("tp", "vdd", 4), "bp_tail"),
@@ -582,13 +585,14 @@ BUFFER = [
         pmos("MRDP", 8, 4, ["rdet", "vdd"], "bp_tail"),
         ntap(),
     ]),
-    Channel(lower=["bp_tail", "swl", "bp_casc"], upper=["vdd", "rh1", "vcc", "vfn", "rh2", "vref_hi"]),
+    Channel(lower=["bp_tail", "swl", "bp_casc"], upper=["vdd", "rh1", "vcc", "vfn", "b9", "rh2", "vref_hi"]),
     Row("stack sources and the vref_hi replica", [
         ntap(),
         pmos("MRHT", 8, 4, alternate("rh1", "vdd", 5), "bp_tail"),
         ntap(),
         pmos("MS2", 8, 4, alternate("vcc", "vdd", 3), "bp_tail"),
         pmos("MS4", 8, 4, alternate("vfn", "vdd", 3), "bp_tail"),
+        pmos("MB9P", 8, 4, ["b9", "vdd"], "bp_tail"),
         ntap(),
         Gap(3.3),
         ntap("rh2"),
@@ -939,6 +943,7 @@ COLUMNS = {
     ("buffer", "rdet"): 18.0,
     ("buffer", "rdyb"): 18.6,
     ("buffer", "rdy"): 19.2,
+    ("buffer", "tp"): "MTP.s2",
 }
 
 # Metal4 bridges between the DAC and the buffer
@@ -954,7 +959,8 @@ AREAS["Miller capacitors"] = "CM1 and CM2"
 LABELS = [(port, port, "buffer") for port in ("vdd", "vss", "inp", "inm", "out", "ibias", "pd")]
 LABELS += [(f"trim{bit}", f"trim{bit}", "dac") for bit in range(6)]
 LABELS += [(net, f"xsumming_{net}", "buffer") for net in ("fa", "fb", "sf1", "sf3", "su")]
-LABELS += [(net, f"xinput_{net}", "buffer") for net in ("swl", "swh", "tn", "tp")]
+LABELS += [(net, f"xinput_{net}", "buffer") for net in ("swl", "swh", "tn")]
+LABELS += [(net, net, "buffer") for net in ("tp", "vref_hi", "vref_lo")]
 LABELS += [("unit_gate", "xtrim_unit_gate", "dac"), ("bp_tail", "bp_tail", "buffer")]
 
 
