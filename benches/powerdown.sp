@@ -56,8 +56,9 @@ while index < 4
     alterparam vforce = $&vdd_level
   end
   reset
-  * A 10 ns first step: from 50 ns the ramp stalled at ff_cold on ibias (0.9 us, 0.3 V).
-  tran 10n $&stop_time 0 1u uic
+  * A 5 ns first step: from 50 ns the ramp stalled at ff_cold on ibias (0.9 us, 0.3 V), and
+  * from 10 ns at ss_cold (1.6 us and 12 us) once CG and MB9P were drawn.
+  tran 5n $&stop_time 0 1u uic
   meas tran idd avg i(Vdd) from=$&t_idd to=$&stop_time
   meas tran out_end find v(out) at=$&stop_time
   meas tran force_low avg i(Vforce) from=$&t_low_from to=$&t_low_to
@@ -85,7 +86,7 @@ foreach level 0.1 $&v_high
   alterparam vstart = $level
   alterparam vend = $level
   reset
-  tran 10n $&entry_stop 0 1u uic
+  tran 5n $&entry_stop 0 1u uic
   meas tran entry_held find v(out) at=$&t_entry
   meas tran entry_end find v(out) at=$&t_entry_end
   meas tran entry_max max v(out) from=$&t_entry to=$&t_entry_end

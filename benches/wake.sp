@@ -73,6 +73,10 @@ Rt5 sign trim5 1k
 Xdut vdd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 pd angle_rail
 Cload out 0 20p
 
+* The start-up bench's 1 Tohm shunt on every node: without it the ramp stopped on ibias at
+* ss_cold 5.5 us in, with a 10 ns first step.
+.option rshunt=1e12
+
 .control
 save v(src) v(out) v(ibias) v(xdut.bp_tail)
 save v(xdut.xsumming.fa) v(xdut.xsumming.sf1) v(xdut.xsumming.fb) v(xdut.xsumming.sf3)

@@ -18,4 +18,10 @@ XMPGN gn rdyb vss vss sg13_hv_nmos w=1u l=1u
 XCM1 gp out cap_cmim w=28.8u l=28.8u
 XCM2 gn out cap_cmim w=28.8u l=28.8u
 
+* CG, 0.17 pF, evens out the charge that gp and gn take at release
+* M25's gate is 2.7 times M26's, so without CG gn reaches its level first and M26 pulls a
+* held out down by up to 55 mV. Cold corners want more and hot ones less, and 0.17 pF
+* keeps both within about 25 mV at code 0 (Design failures, "Output dip at a held wake").
+XCG gn vss cap_cmim w=10.8u l=10.8u
+
 .ends ar_output

@@ -89,10 +89,13 @@ XMD10B diode10 unit_gate vss vss sg13_hv_nmos w=2u l=10u
 * senses the unit current, and a copy of the gate-chain bias charges the gates until that
 * current passes half its final value. Waiting for the master to conduct is no cure,
 * because it conducts within 1 us with the gates still near 0 V.
-XMKC1 sense_x drain_hi vdd vdd sg13_hv_pmos w=2u l=10u
-XMKC2 sense drain_hi sense_x vdd sg13_hv_pmos w=2u l=10u
-XMKSA sense unit_gate spare vss sg13_hv_nmos w=2u l=10u
-XMKSB spare unit_gate vss vss sg13_hv_nmos w=2u l=10u
+* Both sides are four units wide: at one unit the sense node fell on 4 nA and the kick
+* let go about 2 us after the gates had passed their value, carrying them 50 to 70 mV past
+* it (Design failures, "DAC overshoot after a wake").
+XMKC1 sense_x drain_hi vdd vdd sg13_hv_pmos w=8u l=10u
+XMKC2 sense drain_hi sense_x vdd sg13_hv_pmos w=8u l=10u
+XMKSA sense unit_gate spare vss sg13_hv_nmos w=8u l=10u
+XMKSB spare unit_gate vss vss sg13_hv_nmos w=8u l=10u
 * A weak 0.5/2 NMOS against a strong 1/0.5 PMOS moves the inverter's trip up toward vdd,
 * so the kick lets go after the sense node has fallen a shorter way on its nA of net
 * current. The spare stack sits beside these devices, off the unit array, because the

@@ -7,8 +7,9 @@ failing case, how bad it is, what was done, and the bench or test that covers it
 review of the plan added C1. After the first cut, the repairs and the layout plan were
 reviewed the same way and gave D1, D2 and L1 to L5. M1 is the planted slip that the
 Verilog-A model must follow. The review of the model landing gave T1 to T14, and the review
-of the plan for the specification's later work gave W1 to W5; a row whose fix has not landed
-says so and names the issue or pending row that holds it.
+of the plan for the specification's later work gave W1 to W5. The review of the power-down
+landing gave P1 to P11, and the review of the plan for their repairs Q1 to Q5. A row whose
+fix has not landed says so and names the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -207,14 +208,15 @@ says so and names the issue or pending row that holds it.
      - Folding-node headroom: at ff_hot M14 and M18 keep 10 to 44 mV above saturation, M11,
        M12, M15, M16 17 to 38 mV at the rails.
      - margin
-     - Not landed: wider M11, M12, M14, M18 and re-centred cascode biases are issue 12,
-       step 1.
-     - issue 12 (a headroom table at every corner); follow rows meanwhile.
+     - Not landed: wider M11, M12, M14, M18 and re-centred cascode biases come with the
+       trim point near each rail (signoff/pending, later-second-trim-point).
+     - follow rows meanwhile; a headroom table at every corner comes with the repair.
    * - T3
      - The tail replicas sit deep in triode; switched tails keep 8 to 21 mV at ff_hot.
      - margin
-     - Not landed: wider tails with the references kept are issue 12, step 1.
-     - issue 12; brownout and loop rows meanwhile.
+     - Not landed: wider tails with the references kept come with the rail trims
+       (later-second-trim-point).
+     - brownout and loop rows meanwhile.
    * - T4
      - Figures in the docs that no bench printed: gm_total near 16 uS, an area comment that
        said a quarter for a half, a DAC settling claim.
@@ -233,19 +235,20 @@ says so and names the issue or pending row that holds it.
    * - T6
      - No fill plan: the kit's filler lands unevenly on the matched groups.
      - systematic offset near the rails, handover step
-     - Not landed: no-fill layers over the matched groups and capacitors are issue 12,
-       step 2.
-     - issue 12.
+     - Not landed: no-fill layers over the matched groups and capacitors come with the
+       layout redrawn for matching, after the rail trims (later-second-trim-point).
+     - signoff/pending.
    * - T7
      - Dummies do not give the halves of a matched group the same surroundings.
      - systematic offset, output quiescent current
-     - Not landed: issue 12, step 2.
-     - issue 12.
+     - Not landed: comes with the layout redrawn for matching (later-second-trim-point).
+     - signoff/pending.
    * - T8
      - Wires cross matched gates (nd1 and nd2 along a DAC row; metal over the P pair).
      - systematic error
-     - Not landed: issue 12, step 2, with a script check and its test.
-     - issue 12.
+     - Not landed: comes with the layout redrawn for matching, with a script check and
+       its test (later-second-trim-point).
+     - signoff/pending.
    * - T9
      - The trim pins reach only gates, with no antenna diode.
      - gate-oxide damage at chip level
@@ -280,9 +283,9 @@ says so and names the issue or pending row that holds it.
      - The trim search chooses only among three codes and throws away a better code it
        read.
      - a trimmable die fails the 0.5 mV row
-     - Not landed: the least error over every code read, with non-monotonic tests, is
-       issue 12, step 1.
-     - issue 12.
+     - Not landed: the least error over every code read, with non-monotonic tests, comes
+       with the rail trims' searches (later-second-trim-point).
+     - signoff/pending.
    * - W1
      - Power-down left paths on: M20 against the decaying class-AB stack, and the kick's
        sense node floating into its inverter's threshold.
@@ -306,19 +309,129 @@ says so and names the issue or pending row that holds it.
    * - W3
      - The rail DACs relight slowly from dark.
      - wake and settling fail on a trimmed part
-     - Not landed: the rail DACs are issue 12.
-     - issue 12.
+     - Not landed: the rail DACs are later work (later-second-trim-point).
+     - signoff/pending.
    * - W4
      - A headroom repair by a larger replica drop moves the handover references inward.
      - brownout row fails; rail trim not orthogonal
-     - Not landed: issue 12 repairs headroom with the references kept.
-     - issue 12; brownout row.
+     - Not landed: the headroom repair keeps the references where they are and comes with
+       the rail trims (later-second-trim-point).
+     - brownout row meanwhile.
    * - W5
      - The model's wake would be too fast: its bias state alone wakes in about 1 us while
        the trim currents take longer.
      - a synthesizer simulation gets a wrong wake-up
      - Partly landed: the model takes pd through a bias state whose time constant comes
        from a block run of ar_bias waking, and the model bench prints its wake beside the
-       transistors'. The trim state of its own comes with issue 12, held in
-       signoff/pending (model-trim-state).
+       transistors'. The review of the power-down landing corrected the cause (P9): at
+       code 0 the DAC injects nothing, and the model's slow wake is the missing ready delay
+       and the bias load, held in signoff/pending (model-trim-state) with P8 to P10.
      - model bench (tau_wake_us, model_wake_us, transistor_wake_us); signoff/pending.
+   * - P1
+     - A wake with the input held dips the output: at VDD-0.1 V and ff_cold, 82.8 mV on
+       the extraction, because gn is back at its level within 70 ns while gp is still
+       76 mV above its own.
+     - own row wake_excursion fails in the commonest wake
+     - CG, 0.17 pF from gn to vss, evens out the charge that the class-AB current moves
+       off gp and onto gn, so M25 and M26 come back together. The spare stack and the
+       reference of the DAC kick are four units wide, so the kick lets go sooner and the
+       unit gates overshoot less (Design failures, "Output dip at a held wake" and "DAC
+       overshoot after a wake"). The wake bench wakes held at 0.1 V, mid-supply and
+       VDD-0.1 V, moved both ways, after a 200 ns pulse and a 1 us power-down, at code 0
+       and both signs of full scale.
+     - wake_excursion at every corner. The aim of 25 mV is not met at a full-scale code,
+       where out steps by the trim shift while the DAC is dark.
+   * - P2
+     - vref_hi returned from below: MB9 (on bn) sank 0.3 us before its source MRHT (on
+       bp_tail) conducted, and tp, the P pair's tail and well, followed through M5 to
+       -0.54 V at ff_cold.
+     - junction forward bias at every wake near vss
+     - MB9 takes its current from bp_tail through a quarter-size copy, and MCRH holds
+       vref_hi on tp until rdy. vref_lo was checked the same way and moves only upward.
+     - wake bench prints tp_min_v, vref_hi_min_v and vref_lo_max_v; own row wake_tp_min
+       (at least -0.3 V).
+   * - P3
+     - Entering power-down near VDD pulled the held output 13 to 23 mV as tp fell.
+     - a held tuning line moves at entry
+     - The vref_hi clamp onto tp keeps M5 off without moving tp (Design failures, "Output
+       step at power-down entry"). tp is not tied to a rail (Q1).
+     - powerdown bench prints the step 5 us after pd rises at 0.1 V, mid-supply and
+       VDD-0.1 V; own row pd_entry_step (at most 10 mV).
+   * - P4
+     - The start-up row passed with the start-up branch disabled, because the ramps never
+       reach the floating source's dark state.
+     - a required demonstration missing
+     - The start-up bench adds a dark start, with ibias arriving after the supply.
+     - startup bench at every corner.
+   * - P5
+     - The wake rows never judged the level the output wakes to.
+     - two rows pass a wrong wake
+     - Each wake's code-0 error must end within the follow row's 5 mV, and each full-scale
+       shift within 1 mV of the same code's shift before power-down; a wake that lands
+       wrong takes the whole window as its wake time.
+     - wake bench; tests/test_power_modes.py.
+   * - P6
+     - wake_post and powerdown_post had no tests, and startup_post never checked its
+       record's length.
+     - measurement code untested
+     - Tests with a known answer, both orders, a factor of 2 and short or garbled records.
+     - tests/test_power_modes.py; the start-up post's tests.
+   * - P7
+     - Documents named issue numbers and a path outside the project, carried curves from
+       before power-down, and stale rows M1 and L4.
+     - false or stale claims
+     - Issue numbers and outside paths removed, curves re-run or captioned with their
+       run, rows brought up to date, claims held to what was run.
+     - this table, doc/curves.rst, the datasheet.
+   * - P8
+     - The model powers down with its wake time constant, so its held output drifts.
+     - a shared-line simulation wrong
+     - Not landed: the model's own work, held in signoff/pending (model-power-down).
+     - signoff/pending.
+   * - P9
+     - The model's slow wake is not the trim state's: at code 0 the DAC injects nothing.
+       It lacks the ready delay and its bias load is smaller than the macro's.
+     - model wake 2.5 times too fast
+     - Not landed: a ready delay with the output held off, from a block run with the whole
+       bp_tail load (model-trim-state, corrected).
+     - signoff/pending.
+   * - P10
+     - The model's output has no capacitance in power-down.
+     - a sleeping buffer's load missing
+     - Not landed: an off-state capacitance from an AC block run of ar_output
+       (model-power-down).
+     - signoff/pending.
+   * - P11
+     - Sign-off took 31.6 minutes on a clean clone against the 20-minute aim.
+     - no room for the rail trims' benches
+     - The loop bench and the model bench's transistor loop start once a corner, the model
+       compares at the midpoints of its table and both ends, and the trim readings of a
+       sample share one ngspice process.
+     - README CPU table from the CI run.
+   * - Q1
+     - Holding tp at vdd in power-down turns M1 and M2 on from the pins, about 8 uA.
+     - pd_current fails
+     - tp is left free; the vref_hi clamp onto tp keeps M5 off.
+     - powerdown bench.
+   * - Q2
+     - A precharge of gp and gn from dark, unequally fed stacks does not cure P1.
+     - P1 not cured
+     - Tried and dropped with four other release orders; CG cures the cause (P1).
+     - wake bench, held wakes at every corner.
+   * - Q3
+     - A clamp to vdd alone leaves MB9 sinking before MRHT conducts.
+     - P2 not cured
+     - MB9 fed from bp_tail, vref_hi held on tp until rdy.
+     - wake bench (vref_hi_min_v).
+   * - Q4
+     - Fewer levels alone cannot meet the time budget, because each level's start from
+       zero costs most of its time.
+     - CI aim missed
+     - One start per corner, each later level from the last.
+     - README CPU table.
+   * - Q5
+     - Comparing the model only at its own table levels misses the flattening between
+       points.
+     - model_agreement blind between points
+     - The model bench compares at the midpoints of its table and both ends.
+     - model bench.

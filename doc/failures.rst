@@ -185,6 +185,56 @@ Wake overshoot from the sense wire
   matter for a half-current threshold), and the wire holds 8.7 fF. The same runs then
   printed 40.0, 41.2 and 43.8 mV, with wake_up 13.3, 14.5 and 14.6 us.
 
+Output dip at a held wake
+  With the input held at VDD-0.1 V through a power-down, out fell 54 to 64 mV below its
+  held level when the clamps let go (the wake bench's held wakes on the extraction at
+  ff_cold, ``signoff sim``, 2026-12-26, outside CI). The class-AB current that pulls gp
+  down is the current that lifts gn, and gn needs less charge: M25's gate is 2.7 times
+  M26's and gp swings 0.66 V against gn's 0.56 V. gn was at its level within 150 ns of
+  rdy with gp still 62 mV above its own, so M26 ran at its quiescent current against an
+  M25 that was nearly off. We tried five ways of sequencing the release on the schematic
+  at ff_cold before finding the cause. Tying gp and gn to s21 and s23 until rdy gave
+  34 mV, and -383 mV once both stacks were fed from bn, because the summing currents
+  overwhelm a diode tie. Lighting both stacks when pd falls gave +54 to +76 mV (gp now
+  led). Lighting vcp alone gave 16 to 26 mV near VDD but 45 to 73 mV elsewhere, lighting
+  vcn and vcc alone 100 to 560 mV, and a later gn clamp release made no difference. CG,
+  a small MIM capacitor from gn to vss, evens out the charge. A deck of the code-0 wakes
+  on the extraction at every corner (outside CI, 2026-12-26) gave a worst excursion of
+  54 mV without it, 25.5 mV with 0.15 pF and 33.8 mV with 0.2 pF, cold corners wanting
+  more and hot ones less. CG is 0.17 pF.
+
+DAC overshoot after a wake
+  At a full-scale code the wake bench's worst excursions came from the DAC rather than the
+  release: the kick let go about 2 us after the unit gates had passed their value and
+  carried them 50 to 70 mV beyond it, and out followed by up to 39 mV at ss_hot
+  (extraction, outside CI, 2026-12-26). The sense node fell on the difference between one
+  spare unit and half a master device, about 4 nA. A quarter-current threshold changed
+  nothing, and a kick of half the current let go later with the same overshoot. With
+  the spare stack and the reference four units wide, the kick let go at 6.5 us instead of
+  7.2 us and the gates overshot by 31 to 38 mV, which brought that case from 40.8 to
+  21.0 mV. Out still steps by the trim shift, 15 to 20 mV at full scale, while the DAC is
+  dark after the release, so a full-scale wake stays above a code-0 wake.
+
+vref_hi and tp below vss at a wake
+  On a wake MB9, fed from bn, sank current about 0.5 us before MRHT, fed from bp_tail,
+  conducted. vref_hi fell from 2.12 V to near 0 V, and tp followed through M5 to -0.54 V at
+  ff_cold, forward-biasing the P pair's well. MB9 now takes its current from bp_tail
+  through a quarter-size copy, so the sink never leads its source. The wake bench on the
+  extraction printed tp_min_v of 0.37 to 0.59 V and vref_hi_min_v of 0.65 to 0.82 V at
+  tt, ss_hot, ff_cold and ff_hot (``signoff sim``, 2026-12-26, outside CI).
+
+Output step at power-down entry
+  tp floats in power-down. Near VDD it fell about 2.5 V as pd rose and pulled the held
+  output 13 to 23 mV through M2's gate-to-well capacitance. Tying tp to vdd would turn M1
+  and M2 on from the pins. A clamp of vref_hi to vdd kept M5 off but lifted tp, and out
+  moved 9 to 12 mV the other way (schematic, ff_cold, outside CI, 2026-12-26). MCRH now
+  connects vref_hi to tp until rdy, so M5 sees no gate drive and tp stays where it was. The
+  powerdown bench on the extraction printed entry steps of 6.1 to 9.0 mV over the five
+  corners (``signoff sim``, 2026-12-26, outside CI), upward near VDD and downward near vss.
+  We put what is left down to the Miller capacitors: near VDD, M25 runs with 0.1 V across
+  it, so gp sits lowest and its clamp to vdd lifts out through CM1 more than gn's clamp
+  pulls it down through CM2.
+
 Ramps that stalled on ibias
   The power-down bench's second case (pd rising in a full slew) stopped at ff_cold with
   'timestep too small' on ibias 0.9 us into the supply ramp, with its 50 ns first step.
@@ -199,7 +249,9 @@ Ramps that stalled on ibias
   turns on, with bn floating until then. The start-up bench now puts a 1 Tohm shunt on
   every node (ngspice's rshunt) and keeps its first step. Both decks then ran through,
   each in about 55 s of ngspice time. The power-down bench cannot take the shunt, because
-  its figures are in picoamperes.
+  its figures are in picoamperes. The wake bench with its held wakes stopped the same way
+  at ss_cold, 5.5 us into the ramp, with a 10 ns first step on the extraction
+  (``signoff sim``, 2026-12-26, outside CI), and now takes the shunt as well.
 
 Tool notes
 ----------

@@ -266,6 +266,46 @@ class Capacitors:
         row.stub(self.bottom, xm, 1.15, -1)
 
 
+class Capacitor:
+    """One cap_cmim, its plate on TopMetal1 and its bottom plate on Metal5."""
+
+    oxide = False
+
+    def __init__(self, name, plate, bottom, size):
+        self.name, self.plate, self.bottom, self.size = name, plate, bottom, size
+        self.length = size + 3.0
+        self.height = size + 3.8
+        self.well = None
+
+    def m1_span(self):
+        return 0.85, 1.15
+
+    def outline(self):
+        return 0.2, self.height
+
+    def nets(self):
+        return [self.plate, self.bottom], []
+
+    def draw(self, row, x):
+        if row.flip:
+            fail("the capacitors are drawn in an upright row only")
+        left = x + 0.6
+        pcell("cmim", {"w": um(self.size), "l": um(self.size)}, left, row.y + 3.2)
+
+        xc = left + self.size / 2
+        row.box("TopMetal1", xc - 1.0, 0.2, xc + 1.0, 4.5)
+        row.box("TopVia1", xc - 0.21, 0.79, xc + 0.21, 1.21)
+        row.box("Metal5", xc - 0.6, 0.3, xc + 0.6, 1.7)
+        stack(xc, row.y + 1.0, "Metal5")
+        row.stub(self.plate, xc, 1.15, -1)
+
+        # bottom plate tab beside the plate
+        xm = left + self.size + 1.2
+        row.box("Metal5", left + self.size + 0.3, 0.5, xm + 0.6, 3.2 + self.size + 0.6)
+        stack(xm, row.y + 1.0, "Metal5")
+        row.stub(self.bottom, xm, 1.15, -1)
+
+
 class Gap:
     def __init__(self, length):
         self.length = length
@@ -632,8 +672,9 @@ BUFFER = [
         pmos("M25", 4, 0.5, alternate("vdd", "out", 28), "gp"),
         ntap(),
     ]),
-    Channel(lower=["fa", "bp_casc", "vfp", "vcp", "s21", "sf1", "bp_tail"], upper=["gn", "out"], shared="gp"),
-    Row("Miller capacitors", [Gap(44.2), Capacitors("CM1 CM2", ("gp", "gn"), "out")]),
+    Channel(lower=["fa", "bp_casc", "vfp", "vcp", "s21", "sf1", "bp_tail"], upper=["gn", "vss", "out"], shared="gp"),
+    Row("Miller capacitors", [Gap(20.0), Capacitor("CG", "gn", "vss", 10.8), Gap(10.4),
+                              Capacitors("CM1 CM2", ("gp", "gn"), "out")]),
 ]
 
 # Net table: the trim DAC
@@ -752,12 +793,12 @@ DAC = array_stack()[:-1] + [
         nmos("MA4 MA5", 1, 1, ["trim4", "vss", "trim5"], "vss", tie=1),
         ptap(),
         nmos("MPUG", 1, 1, ["unit_gate", "vss"], "pd"),
-        nmos("MKSB MKSA", 2, 10, ["vss", None, "sense"], "unit_gate"),
+        nmos("MKSB MKSA", 8, 10, ["vss", None, "sense"], "unit_gate"),
         ptap(),
         Gap(1.3),
         ntap(),
         pmos("MPSE", 1, 1, ["sense", "vdd"], "pdbt"),
-        pmos("MKC2 MKC1", 2, 10, ["sense", None, "vdd"], "drain_hi"),
+        pmos("MKC2 MKC1", 8, 10, ["sense", None, "vdd"], "drain_hi"),
         ntap(),
     ]),
     Channel(lower=["pdbt", "unit_gate", "pd", "drain_hi"], upper=["vdd", "trim0_bar", "trim1_bar", "trim2_bar", "trim3_bar", "trim4_bar", "trim5_bar", "sign_bus", "group0", "group1", "group2", "group3", "group4", "nd1", "nd2"]),
@@ -954,7 +995,7 @@ BRIDGED = {net for net, _ in BRIDGES}
 # names in the picture of the macro
 AREAS = {row.name: "trim DAC unit array" for row in Region("dac", 0, 0, DAC).rows()
          if row.name.startswith(("array row", "substrate ties"))}
-AREAS["Miller capacitors"] = "CM1 and CM2"
+AREAS["Miller capacitors"] = "CM1, CM2 and CG"
 
 LABELS = [(port, port, "buffer") for port in ("vdd", "vss", "inp", "inm", "out", "ibias", "pd")]
 LABELS += [(f"trim{bit}", f"trim{bit}", "dac") for bit in range(6)]
