@@ -45,7 +45,7 @@ NOISE_FIGURES = ("out_v", "noise_1khz_nv", "noise_100khz_nv", "noise_rms_uv")
 PSRR_FIGURES = ("out_v", "psrr_100hz_db", "psrr_10khz_db", "psrr_1mhz_db")
 OFFSET_FIGURES = ("offset_untrimmed_mv", "offset_trimmed_mv")
 WAKE_FIGURES = ("wake_us", "excursion_mv")
-WAKE_NAMES = 12
+WAKE_NAMES = 15
 WAKE_SPAN = 20e-6
 
 # A follower that did not start sits far from its mid-supply input, not a few mV off.
@@ -324,18 +324,22 @@ def draw_ugf_pm(levels, path):
 
 
 def draw_wake(wakes, path):
-    fig, (upward, downward) = new_figure(2)
-    for corner, (t, out, up, down) in wakes.items():
-        for axis, edge in ((upward, up), (downward, down)):
+    fig, (held, upward, downward) = new_figure(3)
+    for corner, (t, out, edges) in wakes.items():
+        for axis, edge in zip((held, upward, downward), edges):
             window = (t >= edge - 1e-6) & (t <= edge + WAKE_SPAN)
-            axis.plot((t[window] - edge) * 1e6, out[window], color=COLOURS[corner],
-                      label=corner)
-    for axis, name in ((upward, "Upward"), (downward, "Downward")):
-        axis.set_title(f"{name} wake")
+            level = np.interp(edge, t, out) if axis is held else 0.0
+            scale = 1e3 if axis is held else 1.0
+            axis.plot((t[window] - edge) * 1e6, (out[window] - level) * scale,
+                      color=COLOURS[corner], label=corner)
+    for axis, name in ((held, "Held at VDD-0.1 V"), (upward, "Moved up"),
+                       (downward, "Moved down, 100 us")):
+        axis.set_title(name, fontsize="medium")
         axis.set_xlabel("Time from pd falling (us)")
+    held.set_ylabel("Output from its held level (mV)")
     upward.set_ylabel("Output (V)")
     downward.legend(fontsize="small", loc="upper right")
-    fig.suptitle("Wake after 100 us of power-down, input moved meanwhile, full-scale code")
+    fig.suptitle("Wakes at the full-scale code")
     save(fig, path)
 
 
@@ -397,11 +401,12 @@ def make_wake(record, doc):
     wakes = {}
     for corner in CORNERS:
         printed = read_printed(spec / corner, WAKE_FIGURES, logs=("run.log", "post.log"))
-        starts = read_printed(spec / corner, ("wake_up_s", "wake_down_s"))
+        starts = read_printed(spec / corner, ("held_high_s", "up_s", "down_s"))
         t, vectors = read_vectors(spec / corner / "wake_1", WAKE_NAMES)
-        if t[-1] < starts["wake_down_s"] + WAKE_SPAN:
+        if t[-1] < max(starts.values()) + WAKE_SPAN:
             raise MeasurementError(f"{spec / corner}: the wake record ends at {t[-1]:.6g} s")
-        wakes[corner] = (t, vectors[1], starts["wake_up_s"], starts["wake_down_s"])
+        wakes[corner] = (t, vectors[1],
+                         (starts["held_high_s"], starts["up_s"], starts["down_s"]))
         record.rows.append((corner, printed))
     draw_wake(wakes, doc / "wake.png")
 
@@ -441,10 +446,11 @@ CURVES = {
                     f"tt, {SAMPLES} mismatch samples",
                     f"signoff sim signoff/angle_rail.toml trim --samples {SAMPLES}, "
                     "in build/datasheet/offset_trim"),
-    "wake": (make_wake, "Output through an upward and a downward wake at the full-scale "
-             "code, from 0.1 V to VDD-0.1 V and back, timed from pd falling (benches/wake.sp "
-             "with its post script). The figures are the bench's worst over both codes and "
-             "all three wakes.",
+    "wake": (make_wake, "Output through three wakes at the full-scale code, timed from pd "
+             "falling: held at VDD-0.1 V through 10 us of power-down, moved from 0.1 V to "
+             "VDD-0.1 V through 10 us, and back through 100 us (benches/wake.sp with its "
+             "post script). The "
+             "figures are the bench's worst over every wake and all three codes.",
              ALL_CORNERS, "signoff sim signoff/angle_rail.toml wake, in build/datasheet/wake"),
     "ugf_pm": (make_ugf_pm, "Unity-gain frequency and phase margin against input level, "
                "extracted and model. The generator runs nothing for this curve: it reads "

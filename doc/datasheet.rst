@@ -78,10 +78,12 @@ source that feeds it needs no switching, but every gate line that the diode fed 
 from it and pulled to its off rail. gp is pulled to vdd and gn to vss, so M25 and M26 are
 off and out is high-impedance, and two buffers can share one tuning line. The class-AB
 control and the trim DAC's unit gates are clamped as well, so no stack is left to decay
-slowly and every wake starts from the same state, however long the power-down was. The
-supply current and the leakage at out in power-down are rows of the table, read after
-200 us of power-down, after a power-down that began in a full slew, and with pd high
-while the supply ramps.
+slowly. The wake bench's longest power-down is 100 us, and the review of the power-down
+landing woke the schematic after 1 ms at ss_cold in 10.98 us. Longer power-downs have not
+been run. The supply current and the leakage at out in power-down are rows of the table,
+read after 200 us of power-down, after a power-down that began in a full slew, and with pd
+high while the supply ramps. The P pair's tail and well (tp) are left free, and vref_hi is
+held on tp, so the held output moves only by the entry step of the table when pd rises.
 
 When pd falls, the bias comes back first (tau_wake in the model's table). The output clamps and the
 class-AB control clamps let go together, on one edge, once a copy of the tail bias
@@ -89,11 +91,14 @@ carries about half its current. The DAC's kick, armed through power-down, rechar
 unit gates until the sensed unit current passes half its final value, and the master
 current settles them from there. The wake-up row is the time from pd falling until the
 output stays within 1 mV of its final value with the floating source, the start-up
-branch, both tails and the DAC running, judged as start-up is. The wake bench holds the
-output at 0.1 V, moves the input to VDD-0.1 V during a 100 us power-down and wakes, then
-does the same downwards, and ends with a 1 us power-down, at code 0 and at the full-scale
-code. The output never moves further than the excursion row beyond the span from its held
-level to its final level.
+branch, both tails and the DAC running, judged as start-up is. Each wake must also land
+where it should: the code-0 output within 5 mV of its input, and a full-scale code's shift
+within 1 mV of its shift before the power-down. The wake bench wakes with the input held at
+0.1 V, mid-supply and VDD-0.1 V, moved up through a 10 us power-down and down through a
+100 us one, after a 200 ns pd pulse and after a 1 us power-down, at code 0 and at both
+signs of full scale. CG, a small capacitor on gn, makes gp and gn come back together, so
+a held output stays within the excursion row. At a full-scale code the output still steps
+by the trim shift while the DAC relights.
 
 Figures
 -------

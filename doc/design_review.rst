@@ -186,7 +186,9 @@ fix has not landed says so and names the pending row that holds it.
        than 20 um from a tie.
      - DRC fails (LU.b), area budget wrong
      - Tie rows inside the DAC array every second row of stacks; area budget 0.03 mm2. The
-       drawn macro is 180.6 by 165.8 um, 29,943 um2.
+       drawn macro was 180.6 by 165.8 um, 29,943 um2, before power-down. With the
+       power-down devices, CG and the wider kick sense it is 180.6 by 196.7 um,
+       35,524 um2, over that budget.
      - drc in signoff/angle_rail_layout.toml; layout/rules.py (LU.b 0) in make check.
    * - L5
      - The repairs, the layout, the rule script and the reworked faults in one change.
