@@ -1,9 +1,7 @@
 """Trimmed offset at -40 C and 85 C against 27 C, on one mismatch sample."""
 
-from functools import lru_cache
-
 from bench_io import print_command_cpu, run
-from dc_readings import read_error
+from dc_readings import Session
 from anglerail.trim import search
 from trim import POLARITY
 
@@ -11,17 +9,13 @@ TRIM_TEMP = 27
 TEMPS = (-40, 85)
 
 
-@lru_cache(maxsize=None)
-def measure(code):
-    return read_error(code, f"code_{code:02d}", temp=TRIM_TEMP)
-
-
 def main():
-    result = search(measure, POLARITY)
+    with Session("readings", temp=TRIM_TEMP) as session:
+        result = search(session.read, POLARITY)
+        errors = {temp: session.read(result.code, temp) for temp in TEMPS}
+
     shifts = []
-    for temp in TEMPS:
-        error = read_error(result.code, f"code_{result.code:02d}_at_{temp}".replace("-", "m"),
-                           temp=temp)
+    for temp, error in errors.items():
         shifts.append(error - result.trimmed)
         print(f"offset_trimmed_{temp}c_mv = {error * 1e3:.4g}".replace("_-", "_m"))
 

@@ -1,9 +1,7 @@
 """Tester procedure on one mismatch sample: untrimmed and trimmed offset, step and range."""
 
-from functools import lru_cache
-
 from bench_io import print_command_cpu, run
-from dc_readings import read_error
+from dc_readings import Session
 from anglerail.trim import search
 
 # trim5 set sinks from the side that lowers the output, as a positive error needs
@@ -11,15 +9,11 @@ POLARITY = +1
 FULL_SCALE = 31
 
 
-@lru_cache(maxsize=None)
-def measure(code):
-    return read_error(code, f"code_{code:02d}")
-
-
 def main():
-    result = search(measure, POLARITY)
-    zero = measure(0)
-    spans = [abs(measure(sign << 5 | FULL_SCALE) - zero) for sign in (0, 1)]
+    with Session("readings") as session:
+        result = search(session.read, POLARITY)
+        zero = session.read(0)
+        spans = [abs(session.read(sign << 5 | FULL_SCALE) - zero) for sign in (0, 1)]
 
     print(f"offset_untrimmed_mv = {abs(result.untrimmed) * 1e3:.4g}")
     print(f"offset_trimmed_mv = {abs(result.trimmed) * 1e3:.4g}")
