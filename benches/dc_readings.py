@@ -309,7 +309,8 @@ class Session:
         # A start that stops on 'timestep too small' is tried again with the next optran.
         # 'delete all' drops the save list with the stops, so it is given again. After a
         # paused run ngspice warns that the stop at START lies in the past and is ignored,
-        # but the new run stops there all the same, and session_reading checks that it did.
+        # and it may report the pause there as 'Too many iterations without convergence'.
+        # The new run stops at START all the same, and session_reading checks that it did.
         for optran in OPTRAN:
             text = self._command([
                 *self._levels(code), f"option temp={temp:g}", optran, "delete all",
