@@ -162,9 +162,10 @@ def read_error(code, name, temp=None):
 # zero, and every later code from the running circuit: the trim pins step, and the transient
 # goes on for DWELL before the reading. A reading at another temperature starts from zero
 # again in the same process, because ngspice sets the device temperatures only when an
-# analysis starts. On samples 1 to 6 at tt (trim and drift benches, extraction, 2026-12-26)
+# analysis starts. On the 20 samples at tt (trim and drift benches, extraction, 2026-12-26)
 # every stepped reading was within 2.0 uV of a start from zero, and within 0.4 uV away from
-# full scale. Every reading from zero, at 27, -40 and 85 C, was equal to read_error's.
+# full scale, and every trim code was the same. Every reading from zero, at 27, -40 and
+# 85 C, was equal to read_error's.
 DWELL = 50e-6
 MAX_STEP = 1e-6
 START = 1e-6

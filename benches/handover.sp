@@ -34,8 +34,8 @@ let stop_time = count * dwell
 echo "steps = $&count"
 echo "dwell_s = $&dwell"
 save v(src) v(out)
-* A 1 us step limit reads every stair within 0.08 uV of a 0.1 us limit in 40 % of the CPU
-* time (samples 1 to 6 at tt, extraction, 2026-12-26). Each edge still starts from small
+* A 1 us step limit reads every stair within 0.08 uV of a 0.1 us limit in 45 % of the CPU
+* time (the 20 samples at tt, extraction, 2026-12-26). Each edge still starts from small
 * steps, and the output has settled long before the reading.
 tran 20n $&stop_time 0 1u
 wrdata handover v(src) v(out)
