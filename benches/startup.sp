@@ -37,15 +37,22 @@ save v(vdd) v(src) v(out) v(ibias) v(xdut.bp_tail)
 save v(xdut.xsumming.fa) v(xdut.xsumming.sf1) v(xdut.xsumming.fb) v(xdut.xsumming.sf3)
 save v(xdut.xsumming.su) v(xdut.xinput.swl) v(xdut.xinput.swh) v(xdut.xtrim.unit_gate)
 
-* The first step stays ramp_time / 200, at most 200 ns, as in the runs that stopped on
-* ibias before the shunt was added, and every later step may grow to 200 ns. The quiet
-* 500 us after a trimmed ramp took most of the bench's time at 50 ns steps. With 0.5 us
-* the schematic stopped on ibias again.
+* The first step stays ramp_time / 200, as in the runs that stopped on ibias before the
+* shunt was added, and every later step may grow to 200 ns. The quiet 500 us after a
+* trimmed ramp took most of the bench's time at 50 ns steps. With 0.5 us the schematic
+* stopped on ibias again.
+* The slow ramp takes 100 ns at most. It spends about 100 us with vdd between 1.1 and
+* 1.4 V, where the ready detector trips, and at 200 ns it stopped there on ibias: at
+* ss_cold (full scale, 435 us) and under MSU1's gate on vss at ff_cold (code 0, 305 us),
+* extraction, signoff sim, 2026-12-26.
 let first_step = ramp_time / 200
-if first_step > 200n
-  let first_step = 200n
-end
 let max_step = 200n
+if ramp_time > 100u
+  let max_step = 100n
+end
+if first_step > max_step
+  let first_step = max_step
+end
 
 * every vector the loops set is made here, in the constant plot, because one made after a
 * tran lives in that tran's plot and is gone once the next tran starts
