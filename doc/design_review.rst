@@ -363,8 +363,14 @@ fix has not landed says so and names the pending row that holds it.
      - The start-up row passed with the start-up branch disabled, because the ramps never
        reach the floating source's dark state.
      - a required demonstration missing
-     - The start-up bench adds a dark start, with ibias arriving after the supply.
-     - startup bench at every corner.
+     - The start-up bench adds a dark start: the supply ramps in 10 us with no ibias, which
+       arrives 20 us later, and the buffer is judged from that moment. Its post refuses a
+       run in which fa and fb are not at least 0.3 V off their running levels when ibias
+       arrives. No corner holds the dark state without the branch, because the floating
+       source's gates come from stacks that the bias feeds, so no fault of a branch that
+       never fires is planted (Design failures, "No dark state held without the start-up
+       branch"). startup_never_releases still covers a branch that never lets go.
+     - startup row at every corner; tests/test_startup.py.
    * - P5
      - The wake rows never judged the level the output wakes to.
      - two rows pass a wrong wake

@@ -253,6 +253,32 @@ Ramps that stalled on ibias
   at ss_cold, 5.5 us into the ramp, with a 10 ns first step on the extraction
   (``signoff sim``, 2026-12-26, outside CI), and now takes the shunt as well.
 
+Slow ramp that stalled again after the power-down repairs
+  The start-up bench's 1 ms ramp stopped with 'timestep too small' on ibias at ss_cold
+  (full scale, 435 us, vdd near 1.3 V), on the deck of the power-down landing as well as
+  with the dark start, and under MSU1's gate on vss at ff_cold (code 0, 305 us). The stop
+  falls where rdyb rises through the threshold of the rdy inverter. A 100 Gohm shunt only
+  moved the stop to other corners and faults, 1 pF on ibias moved it to 451 us, and
+  itl4=100, gmin=1e-11 and trapezoidal integration left it in place. Backward Euler and a
+  100 ns largest step both ran through. The slow ramp now takes 100 ns at most, and every
+  corner runs through with and without both start-up faults (extraction, ``signoff sim``,
+  2026-12-26, outside CI). We have not found the cause in the models.
+
+No dark state held without the start-up branch
+  The start-up bench brings ibias in 20 us after a 10 us supply ramp, so every bias line
+  and the floating source are dark when it arrives: fa sat 382 to 657 mV above its running
+  level and fb 361 to 576 mV below at the five corners (extraction, ``signoff sim``,
+  2026-12-26, outside CI). The source ran 1.1 to 1.24 us after ibias and the buffer settled
+  in 13.4 to 15.4 us. With MSU1's gate on vss, a copy of the macro settled within 0.03 us of
+  those times on the extraction and within 0.12 us on the schematic. A source held dark by
+  initial conditions on fa and fb with the bias running started in 1.6 to 1.7 us either way
+  at ss_cold, ss_hot, ff_cold and ff_hot (at tt ngspice could not hold the nodes and the
+  run is void). M27 and M28 take their gates from the MF1 to MF4 stacks, which the bias
+  feeds, so a dark source has more gate drive than a running one and starts as soon as the
+  bias does. No corner holds the dark state, so no fault of a branch that never fires is
+  planted. The branch stays, because it costs under 10 nA and covers a dark source that
+  these runs do not reach.
+
 Tool notes
 ----------
 
