@@ -104,3 +104,46 @@ def read_figures(text):
                 f"({figures[name]:g} and {value:g})")
         figures[name] = value
     return figures
+
+
+_POINT = re.compile(r"^(\S+) = (\S+)$")
+
+
+def read_point(path, required=()):
+    """Every vector of a one-point plot, from ngspice's `print all > file`, by name.
+
+    Names are as ngspice prints them, in lower case. The file must hold nothing but
+    `name = value` lines, each name once, and every name in required.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="ascii", errors="replace")
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except OSError as exc:
+        raise MeasurementError(f"{path}: cannot read ({exc.strerror})") from None
+
+    values = {}
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = _POINT.match(line.strip())
+        if not match:
+            raise MeasurementError(f"{path}: line {n} is not 'name = value': {line.strip()!r}")
+        name = match.group(1).lower()
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasurementError(
+                f"{path}: line {n}: {name} is {match.group(2)!r}, not a number") from None
+        if not np.isfinite(value):
+            raise MeasurementError(f"{path}: line {n}: {name} is {match.group(2)}")
+        if name in values:
+            raise MeasurementError(f"{path}: line {n}: {name} appears twice")
+        values[name] = value
+    if not values:
+        raise MeasurementError(f"{path}: empty file")
+    missing = [name for name in required if name.lower() not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    return values

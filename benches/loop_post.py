@@ -36,21 +36,18 @@ def level_lines(log):
     return rows
 
 
-def main():
-    folder = run_dir()
-    log = (folder / "run.log").read_text(errors="replace")
-    rows = level_lines(log)
-    vdd = environment_number("SIGNOFF_VDD")
-    temp = environment_number("SIGNOFF_TEMP")
+def report(entries, vdd, temp):
+    """Check every level's DC state, then print the loop figures and the table.
 
+    entries are (level, node voltages with out, frequency, loop gain), one a level.
+    """
     levels, ugf, pm, dc_gain, states = [], [], [], [], []
-    for index, level, v in rows:
+    for level, v, freq, gain in entries:
         # A DC point that did not come up like the power-up one is not measured.
         if abs(v["out"] - level) > 10e-3:
             raise MeasurementError(
                 f"level {level:.3f} V: output at {v['out']:.4f} V, the follower is not following")
         check_running(v, temp, f"level {level:.3f} V", any_level=True)
-        freq, gain = read_complex_sweep(folder / f"loop_{index}")
         try:
             unity, margin = unity_gain(freq, gain)
         except MeasurementError as exc:
@@ -84,7 +81,17 @@ def main():
         print("  {:.2f} {:.1f} {:.1f} {:.3f} {:.3f} {:.2f} {:.2f}".format(
             level, unity / 1e3, margin, vdd - v["swl"], v["swh"],
             (v["fa"] - v["sf1"]) * 1e3, (v["fb"] - v["sf3"]) * 1e3))
-    print_cpu(run_dir())
+
+
+def main():
+    folder = run_dir()
+    log = (folder / "run.log").read_text(errors="replace")
+    entries = []
+    for index, level, v in level_lines(log):
+        freq, gain = read_complex_sweep(folder / f"loop_{index}")
+        entries.append((level, v, freq, gain))
+    report(entries, environment_number("SIGNOFF_VDD"), environment_number("SIGNOFF_TEMP"))
+    print_cpu(folder)
 
 
 if __name__ == "__main__":

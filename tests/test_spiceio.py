@@ -8,7 +8,7 @@ from scipy.optimize import brentq
 from anglerail.errors import MeasurementError
 from anglerail.loopgain import loop_gain, unity_gain
 from anglerail.settling import settling_time
-from anglerail.spiceio import read_complex_sweep, read_figures, read_wrdata
+from anglerail.spiceio import read_complex_sweep, read_figures, read_point, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -123,3 +123,43 @@ def test_figures_not_finite_or_conflicting():
     with pytest.raises(MeasurementError, match="pm_deg appears twice"):
         read_figures("pm_deg = 61.2\npm_deg = 48.0\n")
     assert read_figures("pm_deg = 61.2\npm_deg = 61.2\n") == {"pm_deg": 61.2}
+
+
+POINT = """\
+vdd = 3.3000000000e+00
+out = 1.4980474777e-01
+xdut.xsumming_fa = 2.4762450224e+00
+n.xdut.x0.nsg13_hv_nmos#bi = -9.194463610e-12
+vdd#branch = -4.4055903870e-05
+"""
+
+
+def test_point_known_values(tmp_path):
+    path = tmp_path / "level_1.op"
+    path.write_text(POINT)
+    point = read_point(path, ["out", "VDD#branch"])
+    assert len(point) == 5
+    assert point["out"] == 0.14980474777
+    assert point["xdut.xsumming_fa"] == 2.4762450224
+    assert point["vdd#branch"] == -4.405590387e-05
+
+
+@pytest.mark.parametrize("text, match", [
+    (POINT.replace("out = 1.4980474777e-01", "out = 1.49804747"
+                   "                                  0.1498"), "line 2 is not"),
+    (POINT.replace("1.4980474777e-01", "-nan"), "out is -nan"),
+    (POINT.replace("1.4980474777e-01", "1.49e-01x"), "not a number"),
+    (POINT + "out = 0.2\n", "out appears twice"),
+    (POINT.splitlines(keepends=True)[0], "no out"),
+    ("", "empty file"),
+])
+def test_point_rejects_garbled_and_short_records(tmp_path, text, match):
+    path = tmp_path / "level_1.op"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=match):
+        read_point(path, ["out", "vdd#branch"])
+
+
+def test_point_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_point(tmp_path / "level_9.op")
