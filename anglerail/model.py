@@ -8,11 +8,11 @@ from scipy.optimize import least_squares
 from ._checks import finite, increasing, number, same_length
 from .errors import MeasurementError
 
-# The model's gm table has this many points from 0.1 V to VDD-0.1 V, fewer than the
-# 50 mV comparison levels, so that half the comparison falls between table points.
+# The model's gm table has this many points from 0.1 V to VDD-0.1 V. The model is
+# compared with the macro midway between them, where linear interpolation is furthest
+# from a handover peak, and at both ends.
 TABLE_POINTS = 25
 LEVEL_MARGIN = 0.1
-COMPARISON_STEP = 0.05
 FULL_SCALE = 31
 
 
@@ -67,13 +67,11 @@ def table_levels(vdd, points=TABLE_POINTS):
     return np.linspace(LEVEL_MARGIN, vdd - LEVEL_MARGIN, points)
 
 
-def comparison_levels(vdd):
-    """Input levels 50 mV apart from 0.1 V to VDD-0.1 V."""
-    vdd = _positive(vdd, "supply")
-    count = int(np.floor((vdd - 2 * LEVEL_MARGIN) / COMPARISON_STEP + 1e-6)) + 1
-    if count < 2:
-        raise MeasurementError(f"supply {vdd:g} V leaves no input range")
-    return np.round(LEVEL_MARGIN + COMPARISON_STEP * np.arange(count), 6)
+def comparison_levels(vdd, points=TABLE_POINTS):
+    """Input levels at both ends of the gm table and midway between its points."""
+    table = table_levels(vdd, points)
+    middle = (table[:-1] + table[1:]) / 2
+    return np.round(np.concatenate([table[:1], middle, table[-1:]]), 6)
 
 
 def gm_table(levels, n_difference, p_difference):

@@ -19,6 +19,13 @@ set ng_nomodcheck
 set numdgt=10
 """
 
+# as signoff sets ngspice up for a plain deck
+PLAIN_DECK = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+"""
+
 # The DC point is the end of a 50 us transient from zero, three times the trim DAC's
 # power-up at any corner. On the extraction a 0.5 us step made some codes take 75 s
 # instead of 5 s, so it is 0.2 us. A start that stops on 'timestep too small' is run once
@@ -89,7 +96,7 @@ def setting(name):
     return path
 
 
-def spiceinit(folder, optran=None, extra_osdi=()):
+def spiceinit(folder, optran=None, extra_osdi=(), settings=SPICEINIT):
     """The kit's OSDI models, any others given, and the start transient, for decks in folder."""
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     files = [osdi / f"{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
@@ -97,7 +104,7 @@ def spiceinit(folder, optran=None, extra_osdi=()):
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise MeasurementError(f"missing {', '.join(missing)}")
-    lines = SPICEINIT + "".join(f"osdi {path}\n" for path in files)
+    lines = settings + "".join(f"osdi {path}\n" for path in files)
     if optran:
         lines += optran + "\n"
     (folder / ".spiceinit").write_text(lines)

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from bench_io import STATE_NODES, environment_number
-from dc_readings import probe, setting, spiceinit
+from dc_readings import PLAIN_DECK, probe, setting, spiceinit
 from anglerail.errors import MeasurementError
 from anglerail.spiceio import read_complex_sweep, read_point
 
@@ -28,9 +28,10 @@ FIRST_START = (".option noopiter gminsteps=0 srcsteps=0 keepopinfo",
 # Every later level starts where the last one ended. Newton can't hold this circuit's DC
 # point even from the exact solution (out rings by about 10 mV), so it gets two
 # iterations, in which the nodesets hold every node at the last level's voltages, and a
-# 5 us transient with the new input then settles from there.
+# 2 us transient with the new input then settles from there. 5 us moved no UGF by more
+# than 0.02 % (loop bench, tt, extracted, 2026-12-26).
 LATER_START = (".option gminsteps=0 srcsteps=0 keepopinfo itl1=2",
-               "optran 1 0 0 50n 5u 0")
+               "optran 1 0 0 40n 2u 0")
 
 # nodes that a source in the deck sets
 DRIVEN = {"vdd", "src", "trim", "pd"}
@@ -99,7 +100,7 @@ class LevelRun:
         self.last = None
         self.count = 0
         folder.mkdir(parents=True, exist_ok=True)
-        spiceinit(folder)
+        spiceinit(folder, settings=PLAIN_DECK)
 
     def deck(self, index, level):
         option, start = LATER_START if self.last else FIRST_START

@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from bench_io import (
-    ROOT, STATE_NODES, check_running, environment_number, print_command_cpu, rows, run, run_dir)
-from dc_readings import probe, read_error, setting, spiceinit
+    ROOT, check_running, environment_number, print_command_cpu, rows, run, run_dir)
+from dc_readings import read_error, setting, spiceinit
+from loop_levels import LevelRun
 from anglerail import model as fit
 from anglerail.errors import MeasurementError
 from anglerail.loopgain import unity_gain
@@ -282,12 +283,12 @@ def tester():
 
 # follower loop gain at every comparison level
 
-def loop_deck(levels, device, probes, checked, extra=""):
-    """Loop gain at every level; an operating point with its state only at the checked ones.
+# from 10 mHz, below the dominant pole, where the sign of T can be read
+SWEEP = "dec 20 0.01 10meg"
 
-    ngspice's ac takes its own operating point, a transient from zero, so an op before
-    it doubles the time of a level.
-    """
+
+def loop_deck(levels, device, extra=""):
+    """Loop gain at every level, each after an operating point that prints out."""
     lines = [f"""
 .param level={levels[0]}
 Vdd vdd 0 {environment_number('SIGNOFF_VDD')}
@@ -302,31 +303,24 @@ Cload out 0 {CLOAD}
 {OPTIONS}
 .control"""]
     for index, level in enumerate(levels):
-        lines += [f"alterparam level = {level:.6f}", "reset"]
-        if index in checked:
-            lines += ["op", f"let state = vector({len(probes) + 2})", "let state[0] = v(out)"]
-            lines += [f"let state[{n + 1}] = v({node})" for n, node in enumerate(probes)]
-            lines += [f"let state[{len(probes) + 1}] = -i(Vdd)",
-                      f'echo "level {index} {level:.6f} $&state"']
-        # from 10 mHz, below the dominant pole, where the sign of T can be read
-        lines += ["ac dec 20 0.01 10meg", "let gain = -v(out)/v(inm)", f"wrdata loop_{index} gain"]
+        lines += [f"alterparam level = {level:.6f}", "reset", "op",
+                  f'echo "level {index} {level:.6f} $&v(out)"',
+                  f"ac {SWEEP}", "let gain = -v(out)/v(inm)", f"wrdata loop_{index} gain"]
     lines.append(".endc")
     return "\n".join(lines)
 
 
-def loop_figures(folder, log, levels, checked, probes):
-    """UGF and phase margin at every level, and the state at each checked level."""
-    states = {}
-    for values in rows(log, "level", len(probes) + 4) if checked else []:
-        index, level, out = int(values[0]), values[1], values[2]
-        if index not in checked or abs(level - levels[index]) > 1e-6:
-            raise MeasurementError(f"{folder}: level line {index} at {level} V was not asked for")
+def loop_figures(folder, log, levels):
+    """UGF and phase margin at every level, once its output is seen to follow."""
+    found = rows(log, "level", 3)
+    if not np.array_equal(found[:, 0], np.arange(len(levels))):
+        raise MeasurementError(f"{folder}: {len(found)} level lines for {len(levels)} levels")
+    for index, level, out in found:
+        if abs(level - levels[int(index)]) > 1e-6:
+            raise MeasurementError(f"{folder}: level line {index:.0f} at {level} V was not asked for")
         if abs(out - level) > 10e-3:
             raise MeasurementError(
                 f"{folder}: level {level:.3f} V, output at {out:.4f} V: not following")
-        states[index] = dict(zip(STATE_NODES, values[3:3 + len(probes)]), supply=values[-1])
-    if sorted(states) != sorted(checked):
-        raise MeasurementError(f"{folder}: {len(states)} level lines for {len(checked)} checked")
 
     ugf, pm = [], []
     for index in range(len(levels)):
@@ -334,29 +328,43 @@ def loop_figures(folder, log, levels, checked, probes):
         unity, margin = unity_gain(freq, gain)
         ugf.append(unity)
         pm.append(margin)
-    return np.array(ugf), np.array(pm), states
+    return np.array(ugf), np.array(pm)
 
 
 def transistor_loop(levels):
-    netlist = Path(setting("SIGNOFF_NETLIST")).read_text(errors="replace")
-    probes = [probe(netlist, node) for node in STATE_NODES]
-    device = "Xdut vdd 0 inp inm out ibias trim trim trim trim trim trim trim angle_rail"
+    """UGF and phase margin of the macro at the comparison levels, and its supply current.
 
-    # a dark floating source or both switches on would show at mid-supply
-    mid = int(np.argmin(np.abs(levels - environment_number("SIGNOFF_VDD") / 2)))
-    folder, log = simulate("transistors", loop_deck(levels, device, probes, [mid]))
-    ugf, pm, states = loop_figures(folder, log, levels, [mid], probes)
-    check_running(states[mid], environment_number("SIGNOFF_TEMP"), f"level {levels[mid]:.2f} V")
-    return ugf, pm, states[mid]["supply"]
+    The levels run from the lowest up, each started from the last, with mid-supply among
+    them: a dark floating source or both switches on would show there.
+    """
+    vdd = environment_number("SIGNOFF_VDD")
+    device = "Xdut vdd 0 inp inm out ibias trim trim trim trim trim trim trim angle_rail"
+    chain = LevelRun(run_dir() / "transistors", device, SWEEP)
+    results = {}
+    for level in np.unique(np.round(np.append(levels, vdd / 2), 6)):
+        result = chain.measure(level)
+        if abs(result.state["out"] - level) > 10e-3:
+            raise MeasurementError(f"transistors: level {level:.3f} V, output at "
+                                   f"{result.state['out']:.4f} V: not following")
+        results[level] = result
+
+    mid = results[round(vdd / 2, 6)]
+    check_running(mid.state, environment_number("SIGNOFF_TEMP"), f"level {mid.level:.2f} V")
+    ugf, pm = [], []
+    for level in np.round(levels, 6):
+        try:
+            unity, margin = unity_gain(results[level].freq, results[level].gain)
+        except MeasurementError as exc:
+            raise MeasurementError(f"transistors: level {level:.3f} V: {exc}") from None
+        ugf.append(unity)
+        pm.append(margin)
+    return np.array(ugf), np.array(pm), mid.supply
 
 
 def model_loop(levels, card):
     device = "Ndut vdd 0 inp inm out ibias trim trim trim trim trim trim trim armodel"
-    checked = list(range(len(levels)))
-    folder, log = simulate("model", loop_deck(levels, device, [], checked, card),
-                           circuit=False, model=True)
-    ugf, pm, _ = loop_figures(folder, log, levels, checked, [])
-    return ugf, pm
+    folder, log = simulate("model", loop_deck(levels, device, card), circuit=False, model=True)
+    return loop_figures(folder, log, levels)
 
 
 def main():

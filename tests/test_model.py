@@ -56,6 +56,14 @@ def test_table_is_coarser_than_the_comparison():
         assert len(between) > len(levels) // 2
 
 
+def test_comparison_at_both_ends_and_midway():
+    table, levels = fit.table_levels(3.3), fit.comparison_levels(3.3)
+    assert len(levels) == fit.TABLE_POINTS + 1
+    assert levels[0] == 0.1 and levels[-1] == 3.2
+    assert levels[1] == pytest.approx(0.1 + 3.1 / 48, abs=1e-6)
+    np.testing.assert_allclose(levels[1:-1], (table[:-1] + table[1:]) / 2, atol=1e-6)
+
+
 def test_interpolation_between_points_stays_near_the_curve():
     levels = fit.table_levels(3.3)
     gm_n, gm_p = synthetic_pairs(levels)
