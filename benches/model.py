@@ -340,20 +340,22 @@ def transistor_loop(levels):
     vdd = environment_number("SIGNOFF_VDD")
     device = "Xdut vdd 0 inp inm out ibias trim trim trim trim trim trim trim angle_rail"
     chain = LevelRun(run_dir() / "transistors", device, SWEEP)
-    results = {}
-    for level in np.unique(np.round(np.append(levels, vdd / 2), 6)):
+    run_levels = np.unique(np.round(np.append(levels, vdd / 2), 6))
+    results = []
+    for level in run_levels:
         result = chain.measure(level)
         if abs(result.state["out"] - level) > 10e-3:
             raise MeasurementError(f"transistors: level {level:.3f} V, output at "
                                    f"{result.state['out']:.4f} V: not following")
-        results[level] = result
+        results.append(result)
 
-    mid = results[round(vdd / 2, 6)]
+    mid = results[int(np.argmin(np.abs(run_levels - vdd / 2)))]
     check_running(mid.state, environment_number("SIGNOFF_TEMP"), f"level {mid.level:.2f} V")
     ugf, pm = [], []
-    for level in np.round(levels, 6):
+    for level in levels:
+        result = results[int(np.argmin(np.abs(run_levels - level)))]
         try:
-            unity, margin = unity_gain(results[level].freq, results[level].gain)
+            unity, margin = unity_gain(result.freq, result.gain)
         except MeasurementError as exc:
             raise MeasurementError(f"transistors: level {level:.3f} V: {exc}") from None
         ugf.append(unity)
