@@ -14,9 +14,9 @@ def main():
     chain = LevelRun(run_dir(), DEVICE, SWEEP)
 
     # the references of both switches place the handover windows
-    first = chain.measure(LEVEL_MARGIN)
+    first = chain.measure_first(LEVEL_MARGIN)
     levels = handover_levels(vdd, first.voltage("xdut.vref_lo"), first.voltage("xdut.vref_hi"))
-    results = [first] + [chain.measure(level) for level in levels[1:]]
+    results = [first] + chain.measure_rest(levels[1:])
 
     report([(r.level, r.state, r.freq, r.gain) for r in results], vdd, temp)
     print(f"levels = {len(results)}")

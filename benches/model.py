@@ -341,13 +341,11 @@ def transistor_loop(levels):
     device = "Xdut vdd 0 inp inm out ibias trim trim trim trim trim trim trim angle_rail"
     chain = LevelRun(run_dir() / "transistors", device, SWEEP)
     run_levels = np.unique(np.round(np.append(levels, vdd / 2), 6))
-    results = []
-    for level in run_levels:
-        result = chain.measure(level)
+    results = [chain.measure_first(run_levels[0])] + chain.measure_rest(run_levels[1:])
+    for level, result in zip(run_levels, results):
         if abs(result.state["out"] - level) > 10e-3:
             raise MeasurementError(f"transistors: level {level:.3f} V, output at "
                                    f"{result.state['out']:.4f} V: not following")
-        results.append(result)
 
     mid = results[int(np.argmin(np.abs(run_levels - vdd / 2)))]
     check_running(mid.state, environment_number("SIGNOFF_TEMP"), f"level {mid.level:.2f} V")

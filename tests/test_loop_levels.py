@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
 
-from loop_levels import handover_levels  # noqa: E402
+from loop_levels import handover_levels, level_ends  # noqa: E402
 from anglerail.errors import MeasurementError  # noqa: E402
 
 
@@ -36,3 +36,23 @@ def test_levels_end_at_the_top(vdd, last):
 def test_levels_refuse_references_out_of_order(vref_lo, vref_hi):
     with pytest.raises(MeasurementError, match="not in order"):
         handover_levels(3.3, vref_lo, vref_hi)
+
+
+def walk_record(count, dwell=2e-6):
+    times = dwell * np.arange(count + 1)
+    return np.column_stack([times, 0.1 + 0.05 * np.arange(count + 1), np.full(count + 1, 2.5)])
+
+
+def test_level_ends_known_rows():
+    ends = level_ends(walk_record(3), 3)
+    np.testing.assert_allclose(ends[:, 0], [0.15, 0.2, 0.25])
+    np.testing.assert_allclose(ends[:, 1], 2.5)
+
+
+def test_level_ends_refuse_a_short_or_shifted_walk():
+    with pytest.raises(MeasurementError, match="3 rows for 3 levels"):
+        level_ends(walk_record(3)[:-1], 3)
+    shifted = walk_record(3)
+    shifted[2, 0] += 0.5e-6
+    with pytest.raises(MeasurementError, match="row 2 is at"):
+        level_ends(shifted, 3)
