@@ -1,4 +1,4 @@
-"""Loop gain of the closed follower at a run of input levels, each started from the last."""
+"""Loop gain of the closed follower at a run of input levels, from one start at zero."""
 
 import re
 import subprocess
@@ -26,16 +26,18 @@ FIRST_START = (".option noopiter gminsteps=0 srcsteps=0 keepopinfo",
                "optran 0 0 0 50n 10u 0")
 
 # One transient then walks the input through every later level from the first level's
-# state, DWELL at each, 10 ns between them. A 100 mV step settles within 1 us at ss_cold.
+# state, DWELL at each, with 10 ns edges and the first level's 50 ns step at most. A 100 mV
+# step settled within 1 us (walk at ss_cold, extracted, 2026-12-26).
 DWELL = 2e-6
 EDGE = 10e-9
 STEP = 50e-9
 
 # Each later level's ac holds every node at the voltage the walk reached through a 1e15 H
-# inductor, a short for its operating point and 60 Tohm at 10 mHz. Newton can't find this
-# circuit's DC point even from the exact solution (it rings on out at tt and runs off to
-# kilovolts at ss_cold), and a transient op started anywhere but from zero, or after
-# another analysis, lands in the switch latch at ss_cold.
+# inductor, a short for its operating point and 63 Tohm at 10 mHz. Seeding the ac's own
+# operating point does not work: Newton fails even from the exact solution (out rings by
+# 10 mV at tt and runs off to kilovolts at ss_cold), and a transient op started from
+# nodesets, from .ic or after another analysis ended in the switch latch at ss_cold (loop
+# decks on the extraction, 2026-12-26).
 HOLD = 1e15
 
 # nodes that a source in the deck sets, and inm, which Vinj ties to out

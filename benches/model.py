@@ -334,8 +334,8 @@ def loop_figures(folder, log, levels):
 def transistor_loop(levels):
     """UGF and phase margin of the macro at the comparison levels, and its supply current.
 
-    The levels run from the lowest up, each started from the last, with mid-supply among
-    them: a dark floating source or both switches on would show there.
+    Mid-supply is among the levels: a dark floating source or both switches on would show
+    there.
     """
     vdd = environment_number("SIGNOFF_VDD")
     device = "Xdut vdd 0 inp inm out ibias trim trim trim trim trim trim trim angle_rail"
