@@ -13,6 +13,7 @@ from .errors import MeasurementError
 # from a handover peak, and at both ends.
 TABLE_POINTS = 25
 LEVEL_MARGIN = 0.1
+GRID_STEP = 0.05
 FULL_SCALE = 31
 
 
@@ -65,6 +66,15 @@ def table_levels(vdd, points=TABLE_POINTS):
     if vdd <= 2 * LEVEL_MARGIN:
         raise MeasurementError(f"supply {vdd:g} V leaves no input range")
     return np.linspace(LEVEL_MARGIN, vdd - LEVEL_MARGIN, points)
+
+
+def grid_levels(vdd):
+    """Input levels 50 mV apart from 0.1 V to VDD-0.1 V."""
+    vdd = _positive(vdd, "supply")
+    count = int(np.floor((vdd - 2 * LEVEL_MARGIN) / GRID_STEP + 1e-6)) + 1
+    if count < 2:
+        raise MeasurementError(f"supply {vdd:g} V leaves no input range")
+    return np.round(LEVEL_MARGIN + GRID_STEP * np.arange(count), 6)
 
 
 def comparison_levels(vdd, points=TABLE_POINTS):

@@ -390,7 +390,16 @@ def main():
     (folder / "angle_rail.model").write_text(
         f"* angle-rail model card, corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
         "written by benches/model.py\n" + card + "\n")
-    ugf_m, pm_m = model_loop(levels, card)
+
+    # the model alone is cheap, so its own figures keep the 50 mV grid
+    grid = fit.grid_levels(vdd)
+    model_levels = np.unique(np.concatenate([levels, grid]))
+    ugf_all, pm_all = model_loop(model_levels, card)
+    compared = np.searchsorted(model_levels, levels)
+    ugf_m, pm_m = ugf_all[compared], pm_all[compared]
+    ugf_grid = ugf_all[np.searchsorted(model_levels, grid)]
+    pm_grid = pm_all[np.searchsorted(model_levels, grid)]
+
     wake_t = wake_time("Xdut vdd 0 inp out out ibias trim trim trim trim trim trim pd angle_rail",
                        "wake_transistors", vdd)
     wake_m = wake_time("Ndut vdd 0 inp out out ibias trim trim trim trim trim trim pd armodel",
@@ -425,9 +434,9 @@ def main():
     print(f"step_clear_mv = {shift_clear * 1e3:.4g}")
     print(f"step_set_mv = {shift_set * 1e3:.4g}")
     print(f"trim_code = {trim.code}")
-    print(f"model_ugf_min_khz = {ugf_m.min() / 1e3:.4g}")
-    print(f"model_ugf_ratio = {ugf_m.max() / ugf_m.min():.4g}")
-    print(f"model_pm_min_deg = {pm_m.min():.4g}")
+    print(f"model_ugf_min_khz = {ugf_grid.min() / 1e3:.4g}")
+    print(f"model_ugf_ratio = {ugf_grid.max() / ugf_grid.min():.4g}")
+    print(f"model_pm_min_deg = {pm_grid.min():.4g}")
     print(f"transistor_ugf_min_khz = {ugf_t.min() / 1e3:.4g}")
     print(f"transistor_pm_min_deg = {pm_t.min():.4g}")
     print(f"tau_wake_us = {tau_wake * 1e6:.4g}")

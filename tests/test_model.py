@@ -64,6 +64,15 @@ def test_comparison_at_both_ends_and_midway():
     np.testing.assert_allclose(levels[1:-1], (table[:-1] + table[1:]) / 2, atol=1e-6)
 
 
+@pytest.mark.parametrize("vdd, count, last", [(3.0, 57, 2.9), (3.3, 63, 3.2), (3.6, 69, 3.5)])
+def test_grid_every_50_mv(vdd, count, last):
+    grid = fit.grid_levels(vdd)
+    assert len(grid) == count and grid[0] == 0.1 and grid[-1] == last
+    np.testing.assert_allclose(np.diff(grid), 0.05, atol=1e-9)
+    with pytest.raises(MeasurementError, match="no input range"):
+        fit.grid_levels(0.2)
+
+
 def test_interpolation_between_points_stays_near_the_curve():
     levels = fit.table_levels(3.3)
     gm_n, gm_p = synthetic_pairs(levels)
