@@ -11,7 +11,7 @@ from bench_io import (analysis_seconds, check_running, level_state,  # noqa: E40
                       printed, read_vectors, running_state, state_line, switch_margin,
                       tails_at_it)
 from dc_readings import probe  # noqa: E402
-from loop_post import level_lines  # noqa: E402
+from loop_post import level_lines, report  # noqa: E402
 from anglerail.errors import MeasurementError  # noqa: E402
 
 
@@ -225,3 +225,26 @@ def test_analysis_seconds_missing():
 def test_analysis_seconds_garbled(value):
     with pytest.raises(MeasurementError, match="analysis time"):
         analysis_seconds(f"Total analysis time (seconds) = {value}\n")
+
+
+def loop_entry(level, v, a0=1e4, poles=(100.0, 1e8)):
+    freq = np.logspace(-2, 8, 201)
+    gain = a0 * np.ones(len(freq), complex)
+    for pole in poles:
+        gain = gain / (1 + 1j * freq / pole)
+    return level, dict(v, out=level), freq, gain
+
+
+def test_report_prints_the_worst_levels(capsys):
+    report([loop_entry(1.65, RUNNING), loop_entry(3.2, HIGH_RAIL, a0=2e4)], 3.3, 27)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
+    assert float(figures["ugf_ratio"]) == pytest.approx(2.0, rel=0.01)
+    assert float(figures["ugf_min_level_v"]) == 1.65
+    assert float(figures["ugf_max_level_v"]) == 3.2
+
+
+def test_report_refuses_a_level_that_does_not_follow():
+    level, v, freq, gain = loop_entry(1.65, RUNNING)
+    with pytest.raises(MeasurementError, match="not following"):
+        report([(level, dict(v, out=1.70), freq, gain)], 3.3, 27)
