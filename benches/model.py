@@ -10,7 +10,7 @@ import numpy as np
 
 from bench_io import (
     ROOT, check_running, environment_number, print_command_cpu, rows, run, run_dir)
-from dc_readings import read_error, setting, spiceinit
+from dc_readings import Session, setting, spiceinit
 from loop_levels import LevelRun
 from anglerail import model as fit
 from anglerail.errors import MeasurementError
@@ -83,9 +83,12 @@ def miller_capacitors():
     text = block_text("ar_output")
     body = text[re.search(r"^\s*\.subckt\s+ar_output\b", text, re.I | re.M).end():]
     body = body[:re.search(r"^\s*\.ends", body, re.M).start()]
-    caps = re.findall(r"^\s*(X\w+)\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", body, re.M | re.I)
+    # CG, from gn to vss, is no Miller capacitor; the output stage's AC run holds it
+    found = re.findall(r"^\s*(X\w+)\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$", body, re.M | re.I)
+    caps = [(name, params) for name, plus, minus, params in found if "out" in (plus, minus)]
     if len(caps) != 2:
-        raise MeasurementError(f"ar_output holds {len(caps)} cap_cmim, expected CM1 and CM2")
+        raise MeasurementError(
+            f"ar_output holds {len(caps)} cap_cmim on out, expected CM1 and CM2")
 
     lines = []
     for index, (name, params) in enumerate(caps):
@@ -269,15 +272,10 @@ Vgn gn 0 {gn}
 
 def tester():
     """Offset at code 0 and the error per unit each sign, from the tester procedure."""
-    readings = {}
-
-    def measure(code):
-        if code not in readings:
-            readings[code] = read_error(code, f"code_{code:02d}")
-        return readings[code]
-
-    result = search(measure, POLARITY)
-    offset0, clear, set_ = fit.trim_shifts(measure(0), measure(31), measure(63))
+    with Session("tester") as session:
+        result = search(session.read, POLARITY)
+        offset0, clear, set_ = fit.trim_shifts(session.read(0), session.read(31),
+                                               session.read(63))
     return offset0, clear, set_, result
 
 

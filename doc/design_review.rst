@@ -412,9 +412,11 @@ fix has not landed says so and names the pending row that holds it.
    * - P11
      - Sign-off took 31.6 minutes on a clean clone against the 20-minute aim.
      - no room for the rail trims' benches
-     - The loop bench and the model bench's transistor loop start once a corner, the model
-       compares at the midpoints of its table and both ends, and the trim readings of a
-       sample share one ngspice process.
+     - The loop bench and the model bench's transistor loop start once a corner (Q4), the
+       model compares at the midpoints of its table and both ends (Q5), the trim readings
+       of a sample and of the model's tester share one ngspice process, the handover
+       bench steps at most 1 us, and the layout configuration's follower row has its own
+       staircase on slow edges.
      - README CPU table from the CI run.
    * - Q1
      - Holding tp at vdd in power-down turns M1 and M2 on from the pins, about 8 uA.
@@ -435,8 +437,11 @@ fix has not landed says so and names the pending row that holds it.
      - Fewer levels alone cannot meet the time budget, because each level's start from
        zero costs most of its time.
      - CI aim missed
-     - One start per corner, each later level from the last.
-     - README CPU table.
+     - One start per corner: a transient walks the input through the later levels and
+       each level's ac is held at the state the walk reached (Design failures, "Seeded
+       loop levels"). The levels lie 50 mV apart in the handover windows and 0.1 V apart
+       elsewhere.
+     - README CPU table; tests/test_loop_levels.py.
    * - Q5
      - Comparing the model only at its own table levels misses the flattening between
        points.

@@ -279,6 +279,19 @@ No dark state held without the start-up branch
   planted. The branch stays, because it costs under 10 nA and covers a dark source that
   these runs do not reach.
 
+Seeded loop levels
+  One start a corner was first tried with each level's ac seeded from the last level
+  (nodesets, .ic, or an operating point in the same run). Newton does not converge on this
+  circuit even from the exact solution: ngspice ignores itl1 and runs 100 iterations,
+  ringing 10 mV on out at tt and running off to kilovolts at ss_cold. A transient operating
+  point started from such a seed, or after another analysis, stopped on 'timestep too
+  small' or ended in the switch latch at ss_cold, with both switches on and out 10 mV off
+  (loop decks on the extraction, 2026-12-26, outside CI). The loop bench now takes one
+  transient that walks the input through the levels from the first level's state, and
+  holds every node at the walk's voltage through a 1e15 H inductor for each level's ac.
+  Against a start from zero at every level, UGF stayed within 0.24 % and PM within
+  0.024 deg at every corner (same runs).
+
 Tool notes
 ----------
 
