@@ -2,14 +2,15 @@ angle-rail datasheet
 ====================
 
 angle-rail is a rail-to-rail class-AB unity-gain buffer for IHP SG13G2, built from sg13_hv
-MOS only and delivered as one drawn hard macro (cell ``angle_rail``, 180.6 by 190.7 um). It
+MOS only and delivered as one drawn hard macro (cell ``angle_rail``, 180.6 by 196.7 um). It
 drives the varactor tuning voltage of a synthesizer into 20 pF. Two complementary input
 pairs with 1:3 current switches keep gm_total within 1.2 to 1 from 0.1 V to VDD-0.1 V
 (14.7 to 17.5 uS at tt in the model bench's table, CI run of commit 88dd3ea), so the
 unity-gain frequency stays within 1.6 to 1 over the input range and the tuning loop settles
 the same way on every channel. A folded-cascode summing circuit with a floating class-AB
 control drives the common-source output pair M25 and M26, compensated by two 1.25 pF MIM
-capacitors. A 6-bit sign-magnitude current DAC trims the offset, and the tester procedure
+capacitors, with a 0.17 pF MIM capacitor (CG) on gn that evens out the gates' charge at a
+wake. A 6-bit sign-magnitude current DAC trims the offset, and the tester procedure
 that finds its code ships with the macro.
 
 Pins
@@ -166,8 +167,10 @@ code times the step measured for each sign. pd drives a bias state b with
 tau_wake db/dt = 1 - pd - b, and the transconductor, the output conductance and the supply
 current scale with b. With b near 0 the output carries only the leakage measured on
 ar_output with its gates clamped, and the integrator follows the held output, so a wake
-starts from there. The trim currents have no state of their own yet, so the model wakes
-as fast as its bias. It is continuous-time throughout.
+starts from there. The model has no ready delay yet and its bias state comes from a block
+run with less load than the macro's bp_tail, so it wakes about twice as fast as the macro,
+and it powers down with its wake time constant (signoff/pending). It is continuous-time
+throughout.
 
 The model bench (``benches/model.py``) makes the model card for a corner from its own block
 runs and writes it as ``angle_rail.model`` in its run folder. Its parameters are:

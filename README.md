@@ -21,13 +21,13 @@ and "Output stage") and keeps its device names M1 to M28 in the netlist comments
  inp --> +----------+  nd1 nd2  +----------------------------+  gp   +-----------+
  inm --> | ar_input |---------->| ar_summing                 |------>| ar_output |--> out
          | M1-M10   |  pd1 pd2  | M11-M24, M27-M28, start-up |  gn   | M25 M26   |
-         +----------+---------->|                            |------>| CM1 CM2   |
+         +----------+---------->|                            |------>| CM1 CM2 CG|
                                 +----------------------------+       +-----------+
 ```
 
 The whole buffer and its trim DAC are drawn as one flat cell by `layout/angle_rail.py`
 (`make layout`), from the kit's PCells placed in rows and wired from an explicit table of
-nets and tracks: 180.6 by 190.7 um, 34,450 um2, DRC clean and LVS matched.
+nets and tracks: 180.6 by 196.7 um, 35,524 um2, DRC clean and LVS matched.
 
 ![The drawn macro](doc/layout.png)
 
@@ -129,17 +129,21 @@ What is not built or not met yet stands in `signoff/pending`, which `make check`
 
 With pd high every bias line and both output gates are clamped, so the buffer draws
 nanoamperes besides the ibias current, and out floats on its load with nanoamperes of
-leakage. Two buffers can therefore share one tuning line. When pd falls, the bias comes
-back first, the output stage is released on one edge once the tail bias carries half its
-current, and a kick recharges the trim DAC, so the output is back within 1 mV of its
-trimmed level within the wake-up figure. The trim code is held by the tester through
-power-down.
+leakage. Two buffers can therefore share one tuning line. A held output moves by the entry
+step of the table when pd rises. When pd falls, the bias comes back first, and the output
+stage is released on one edge once the tail bias carries half its current. CG, a small
+capacitor on gn, makes both output gates reach their levels together, so a held output
+stays within the excursion row. A kick recharges the trim DAC, so the output is back
+within 1 mV of its trimmed level within the wake-up figure. At a full-scale code the output
+steps by the trim shift, 15 to 20 mV, until the DAC is lit. The trim code is held by the
+tester through power-down.
 
 The tester procedure reads the output error at mid-supply for code 0 and takes the sign from
 it, then finds the magnitude by successive approximation and checks the neighbouring codes.
 An offset beyond full scale is reported as out of range with the full-scale code. On the
 bench, `anglerail.trim.search` takes a function that sets a code and returns the measured
-error in volts; in CI the same function runs an ngspice DC point (`benches/trim.py`).
+error in volts. In CI the same function reads one ngspice session per sample, the first
+code at a DC point and each later code 50 us after its trim pins change (`benches/trim.py`).
 
 ## Building and checking
 
@@ -171,9 +175,11 @@ The model's parameters come from the model bench's own block runs at the corner 
 (ar_input loaded by ar_summing for the gm table, the kit's cap_cmim, ar_output with the
 20 pF load and with its clamps on, ar_bias waking, and the tester procedure on the macro),
 never from the loop bench that it is compared with. The datasheet lists them. The model
-takes pd through a bias state alone: in the CI run above it woke in 2.8 to 3.3 us where the
-extracted macro took 6.9 to 8.0 us at code 0 (model_wake_us and transistor_wake_us of the
-model bench), and the trim currents' own state is still to come (signoff/pending).
+takes pd through a bias state alone, so it wakes about twice as fast as the macro
+(model_wake_us and transistor_wake_us of the model bench). At code 0 the DAC injects
+nothing, so the gap is the macro's ready delay and its larger bias load, which the model
+does not have yet, and the model powers down with its wake time constant and without an
+off-state output capacitance (signoff/pending, model-trim-state and model-power-down).
 
 The macro holds no synthesised logic: the trim pins drive inverters inside the DAC and
 nothing is clocked. There is therefore no OpenROAD flow, no logic bench and no logic fault.
