@@ -77,10 +77,12 @@ XMRLT rl1 bn vss vss sg13_hv_nmos w=10u l=4u
 * vref_hi: mirror image below vdd
 * MB9 takes its current from bp_tail through a quarter-size copy, so the replica never sinks
 * before its source MRHT conducts on a wake. Fed from bn, it pulled vref_hi 2 V down in the
-* half microsecond between the two lines' returns, and M5 took tp below vss.
+* half microsecond between the two lines' returns, and M5 took tp below vss. At 7.3u MB9
+* sinks what it did from bn, and vref_hi stays within 7 mV of its old level at tt, ss_hot
+* and ff_hot (schematic); at 8u it sat 30 to 40 mV lower and the upper handover moved with it.
 XMB9P b9 bp_tail vdd vdd sg13_hv_pmos w=8u l=4u
 XMB9D b9 b9 vss vss sg13_hv_nmos w=2u l=4u
-XMB9 vref_hi b9 vss vss sg13_hv_nmos w=8u l=4u
+XMB9 vref_hi b9 vss vss sg13_hv_nmos w=7.3u l=4u
 XMRH1 vref_hi vref_hi rh2 rh2 sg13_hv_pmos w=8u l=6.5u
 XMRH2 vref_hi vref_hi rh2 rh2 sg13_hv_pmos w=8u l=6.5u
 XMRH3 vref_hi vref_hi rh2 rh2 sg13_hv_pmos w=8u l=6.5u

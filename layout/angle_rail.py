@@ -221,51 +221,6 @@ class Resistor:
         row.stub(self.ends[1], lefts[-1] + 0.25, -0.2, -1)
 
 
-class Capacitors:
-    """Two cap_cmim side by side, plates on TopMetal1, the shared bottom plate on Metal5."""
-
-    oxide = False
-
-    def __init__(self, names, plates, bottom, size=28.8, space=3.0):
-        self.name = names
-        self.plates, self.bottom, self.size, self.space = plates, bottom, size, space
-        self.length = 2 * size + space + 1.2
-        self.height = size + 3.8
-        self.well = None
-
-    def m1_span(self):
-        return 0.85, 1.15
-
-    def outline(self):
-        return 0.2, self.height
-
-    def nets(self):
-        return list(self.plates) + [self.bottom], []
-
-    def draw(self, row, x):
-        if row.flip:
-            fail("the capacitors are drawn in an upright row only")
-        lefts = [x + 0.6, x + 0.6 + self.size + self.space]
-        for left in lefts:
-            pcell("cmim", {"w": um(self.size), "l": um(self.size)}, left, row.y + 3.2)
-        row.box("Metal5", lefts[0] + self.size + 0.6, 2.6, lefts[1] - 0.6, 3.2 + self.size + 0.6)
-
-        # plate straps leave below the bottom plate and step down to Metal1
-        for left, net in zip(lefts, self.plates):
-            xc = left + self.size / 2
-            row.box("TopMetal1", xc - 1.0, 0.2, xc + 1.0, 4.5)
-            row.box("TopVia1", xc - 0.21, 0.79, xc + 0.21, 1.21)
-            row.box("Metal5", xc - 0.6, 0.3, xc + 0.6, 1.7)
-            stack(xc, row.y + 1.0, "Metal5")
-            row.stub(net, xc, 1.15, -1)
-
-        # bottom plate tab between the two
-        xm = (lefts[0] + self.size + lefts[1]) / 2
-        row.box("Metal5", xm - 0.5, 0.5, xm + 0.5, 2.7)
-        stack(xm, row.y + 1.0, "Metal5")
-        row.stub(self.bottom, xm, 1.15, -1)
-
-
 class Capacitor:
     """One cap_cmim, its plate on TopMetal1 and its bottom plate on Metal5."""
 
@@ -302,6 +257,43 @@ class Capacitor:
         # bottom plate tab beside the plate
         xm = left + self.size + 1.2
         row.box("Metal5", left + self.size + 0.3, 0.5, xm + 0.6, 3.2 + self.size + 0.6)
+        stack(xm, row.y + 1.0, "Metal5")
+        row.stub(self.bottom, xm, 1.15, -1)
+
+
+class Capacitors(Capacitor):
+    """Two cap_cmim side by side, plates on TopMetal1, the shared bottom plate on Metal5."""
+
+    def __init__(self, names, plates, bottom, size=28.8, space=3.0):
+        self.name = names
+        self.plates, self.bottom, self.size, self.space = plates, bottom, size, space
+        self.length = 2 * size + space + 1.2
+        self.height = size + 3.8
+        self.well = None
+
+    def nets(self):
+        return list(self.plates) + [self.bottom], []
+
+    def draw(self, row, x):
+        if row.flip:
+            fail("the capacitors are drawn in an upright row only")
+        lefts = [x + 0.6, x + 0.6 + self.size + self.space]
+        for left in lefts:
+            pcell("cmim", {"w": um(self.size), "l": um(self.size)}, left, row.y + 3.2)
+        row.box("Metal5", lefts[0] + self.size + 0.6, 2.6, lefts[1] - 0.6, 3.2 + self.size + 0.6)
+
+        # plate straps leave below the bottom plate and step down to Metal1
+        for left, net in zip(lefts, self.plates):
+            xc = left + self.size / 2
+            row.box("TopMetal1", xc - 1.0, 0.2, xc + 1.0, 4.5)
+            row.box("TopVia1", xc - 0.21, 0.79, xc + 0.21, 1.21)
+            row.box("Metal5", xc - 0.6, 0.3, xc + 0.6, 1.7)
+            stack(xc, row.y + 1.0, "Metal5")
+            row.stub(net, xc, 1.15, -1)
+
+        # bottom plate tab between the two
+        xm = (lefts[0] + self.size + lefts[1]) / 2
+        row.box("Metal5", xm - 0.5, 0.5, xm + 0.5, 2.7)
         stack(xm, row.y + 1.0, "Metal5")
         row.stub(self.bottom, xm, 1.15, -1)
 
@@ -540,7 +532,7 @@ BUFFER = [
         nmos("MTN", 8, 4, ["tn", "vss"], "bn"),
         nmos("MB1", 8, 4, ["ibias", "vss"], "ibias"),
         nmos("MB2", 8, 4, ["bp_tail", "vss"], "bn"),
-        nmos("MB9", 8, 4, ["vref_hi", "vss"], "b9"),
+        nmos("MB9", 7.3, 4, ["vref_hi", "vss"], "b9"),
         ptap(),
         nmos("MB4", 4, 4, ["bp_casc", "vss"], "bn"),
         nmos("MRLT", 10, 4, ["rl1", "vss"], "bn"),
