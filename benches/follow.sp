@@ -1,4 +1,4 @@
-* angle-rail staircase from 0.1 V to VDD-0.1 V and back, 0.1 V steps
+* angle-rail staircase from 0.1 V to VDD-0.1 V and back, 0.1 V steps on 2 us edges
 
 .csparam vdd_level={vdd}
 
@@ -16,7 +16,12 @@ Cload out 0 20p
 
 .control
 let dwell = 15u
-let edge = 10n
+* Every stair is read at its end alone, so slow edges and a 2 us step limit lose nothing
+* and take a fifth of the CPU time of 10 ns edges with a 100 ns limit. At the five corners
+* every stair read within 1.4 uV of those (extraction, 2026-12-26). A few stairs near the
+* handovers still creep by microvolts at their end, and their readings move that much with
+* the edge or the step limit alone. The settle bench covers the step response.
+let edge = 2u
 let top = floor((vdd_level - 0.2) / 0.1 + 1e-6)
 let count = 2 * top + 1
 let times = vector(2 * count)
@@ -47,7 +52,7 @@ let stop_time = count * dwell
 echo "steps = $&count"
 echo "dwell_s = $&dwell"
 save v(src) v(out)
-tran 20n $&stop_time 0 100n
+tran 20n $&stop_time 0 2u
 wrdata follow v(src) v(out)
 rusage time
 .endc

@@ -19,7 +19,10 @@ Iload out 0 pwl(0 50u 50u 50u 50.01u -50u)
 
 .control
 save v(out)
-tran 20n 100u
+* A 0.5 us step limit reads both headrooms within 4 uV of the 20 ns default at ss_cold and
+* ff_cold in 40 % of the time (extraction, 2026-12-26). With 2 us the sinking reading at
+* ss_cold came out as 0.
+tran 20n 100u 0 0.5u
 meas tran out_high avg v(out) from=45u to=50u
 meas tran out_low avg v(out) from=95u to=100u
 let headroom_high = (vdd_level - out_high) * 1e3
