@@ -24,6 +24,13 @@ Rpd pdsrc pd 1k
 Xdut vdd 0 inp out out ibias trim trim trim trim trim trim pd angle_rail
 Cload out 0 20p
 
+* A 10 pA current tolerance, ten times ngspice's default, and a truncation error factor of 1
+* rather than 7. The ramp stopped on ibias at a new corner after each small change to the
+* bias (last at ff_cold, 1.0 us in, with a 5 ns first step), and with either setting alone
+* or other first steps at one corner or another (Design failures, "Ramps that stalled on
+* ibias"). Together they run at every corner, at about 2.7 times the CPU time.
+.option abstol=1e-11 trtol=1
+
 * out forced by a bench source at 0 V, then at vdd; open otherwise
 Vforce force 0 pwl(0 0 {tpd+100u} 0 {tpd+100.01u} {vforce})
 Rforce force out {rforce}

@@ -14,6 +14,10 @@ Rin src inp 1k
 Xdut vdd 0 inp out out ibias trim trim trim trim trim trim pd angle_rail
 Cload out 0 20p
 
+* A 10 pA current tolerance, as in the power-down bench: with the default, the input step at
+* ss_cold stopped on ibias with a 0.25 us or 0.5 us step limit. Headroom moves by 2 uV.
+.option abstol=1e-11
+
 * load drawn from out, then pushed into it
 Iload out 0 pwl(0 50u 50u 50u 50.01u -50u)
 

@@ -75,9 +75,10 @@ fix has not landed says so and names the pending row that holds it.
        of 2.28 and a least UGF of 453.6 kHz at 0.1 V (helper run of the patched commit
        dd8dd58). The model bench on the patched commit 7d21927 at tt reads gm_total 7.66 uS
        at 0.1 V where the clean macro gives 15.82 uS, a model UGF ratio of 2.235, and still
-       agrees within 10.63 %. In the CI run of commit b41dabe the fault failed ugf_ratio at
-       every corner, 2.19 to 2.354.
-     - fault mirror_one_to_two in signoff/angle_rail.toml (fails ugf_ratio).
+       agrees within 10.63 %. The fault is judged by ugf_ratio_rails, the short loop_rails
+       bench's own row, and in the CI run of commit 931ba26 it failed that row at every
+       corner, 1.925 to 2.034 against 1.6.
+     - fault mirror_one_to_two in signoff/angle_rail.toml (fails ugf_ratio_rails).
    * - R6
      - A start-up branch that never lets go, or a floating source at low current, still
        lets the output reach mid-supply.

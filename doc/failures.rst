@@ -251,7 +251,18 @@ Ramps that stalled on ibias
   each in about 55 s of ngspice time. The power-down bench cannot take the shunt, because
   its figures are in picoamperes. The wake bench with its held wakes stopped the same way
   at ss_cold, 5.5 us into the ramp, with a 10 ns first step on the extraction
-  (``signoff sim``, 2026-12-26, outside CI), and now takes the shunt as well.
+  (``signoff sim``, 2026-12-26, outside CI), and now takes the shunt as well. In the CI
+  run of commit ae6a2de the power-down bench stopped the same way at ff_cold (1.0 us, 5 ns
+  first step, once MB9 was resized) and the swing bench at ss_cold at its input step (with
+  a 0.5 us step limit). The swing bench runs through at every corner with a 10 pA current
+  tolerance (abstol), ten times ngspice's default, which moved its headroom by 2 uV. The
+  power-down bench then stopped at ff_hot instead, and at one corner or another with a 2 ns
+  or 20 ns first step, with trtol=1 alone, with reltol=1e-3 and with ibias ramped with the
+  supply. With abstol=1e-11 and trtol=1 together it ran through at all five corners, with
+  the same figures within 0.1 % of the supply current in power-down except at ff_hot
+  (4.0 against 4.6 nA, still decaying at 200 us), at 2.7 times the CPU time (``signoff sim``
+  of the extraction, 2026-12-26, outside CI). We have not found which device's model stops
+  the step.
 
 Slow ramp that stalled again after the power-down repairs
   The start-up bench's 1 ms ramp stopped with 'timestep too small' on ibias at ss_cold
