@@ -107,11 +107,33 @@ kept all 8 cores busy. Each bench's CPU seconds in that run, as the benches prin
 | handover, 20 samples at tt | 27 to 42 each | | | | | 746 |
 | drift, 20 samples at tt | 43 to 130 each | | | | | 1278 |
 
-The loop bench and the model bench's transistor loop take their DC point at each of 63
-levels from a 10 us transient that starts from zero, and that transient is most of their
-time. A shorter one does not reach DC: with 2 us the output sat 12.6 mV off its level
-at 0.1 V (the loop deck of the extraction at ff_cold, 2026-12-26, outside CI), so the transient was kept. The aim stays open in
-signoff/pending.
+The loop bench takes its first level, 0.1 V, from a 10 us transient that starts from zero.
+One transient then walks the input through every later level, 2 us at each, and each later
+level's ac holds every node at the voltage the walk reached there through a 1e15 H inductor,
+a short at DC and about 63 Tohm at 10 mHz. The levels lie 50 mV apart in both handover
+windows, from 0.3 V below vref_lo to 0.5 V above it and from 0.5 V below vref_hi to 0.3 V
+above it, and 0.1 V apart elsewhere. The model bench compares the model with the macro at
+both ends of its gm table and midway between its points, 26 levels, from the same walk,
+and keeps the model's own figures on the 50 mV grid. Against the benches before this
+change (commit 80de309, the extraction at every corner, `signoff sim` outside CI on
+2026-12-26) the loop figures moved by at most 0.3 %:
+
+| Corner | UGF least, kHz | UGF greatest, kHz | Ratio | PM least, deg | CPU s, loop bench |
+|---|---|---|---|---|---|
+| tt | 882.6 to 883.9 | 1034 to 1034 | 1.172 to 1.170 | 67.33 to 67.33 | 348.5 to 74.6 |
+| ss_cold | 897.6 to 899.1 | 1046 to 1046 | 1.165 to 1.164 | 70.23 to 70.23 | 319.3 to 69.0 |
+| ss_hot | 692.7 to 692.7 | 810.8 to 810.9 | 1.170 to 1.171 | 68.44 to 68.44 | 292.2 to 65.6 |
+| ff_cold | 1148 to 1149 | 1355 to 1355 | 1.180 to 1.179 | 66.48 to 66.48 | 444.8 to 79.9 |
+| ff_hot | 877.1 to 877.1 | 1048 to 1047 | 1.194 to 1.194 | 63.87 to 63.87 | 334.8 to 82.3 |
+
+The model bench's ugf_error_pct moved by at most 0.39 % (ff_hot) and its pm_error_max_deg by
+at most 0.97 % (ff_cold) in the same runs. The trim and drift benches read every code of a
+sample in one ngspice session, and each reading after the first steps on from the running
+transient after 50 us. Over 166 readings of the 20 samples at tt these matched a start from
+zero within 2.0 uV, and within 0.39 uV away from full scale. The handover bench steps at most
+1 us, which moved no stair by more than 0.08 uV, and the follower staircase of both
+configurations has 2 us edges and a 2 us step limit, which moved no stair by more than
+1.4 uV (all on the extraction, outside CI, 2026-12-26).
 
 What is not built or not met yet stands in `signoff/pending`, which `make check` prints.
 
