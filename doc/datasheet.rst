@@ -5,7 +5,7 @@ angle-rail is a rail-to-rail class-AB unity-gain buffer for IHP SG13G2, built fr
 MOS only and delivered as one drawn hard macro (cell ``angle_rail``, 180.6 by 196.7 um). It
 drives the varactor tuning voltage of a synthesizer into 20 pF. Two complementary input
 pairs with 1:3 current switches keep gm_total within 1.2 to 1 from 0.1 V to VDD-0.1 V
-(14.7 to 17.5 uS at tt in the model bench's table, CI run of commit 88dd3ea), so the
+(14.7 to 17.5 uS at tt in the model bench's table, CI run of commit 3f6ddb3), so the
 unity-gain frequency stays within 1.6 to 1 over the input range and the tuning loop settles
 the same way on every channel. A folded-cascode summing circuit with a floating class-AB
 control drives the common-source output pair M25 and M26, compensated by two 1.25 pF MIM
@@ -60,7 +60,7 @@ Normal operation
 Connect inm to out at the load, feed 2 uA into ibias and hold the trim pins at the code
 found by the tester procedure. The output follows inp within the follower error of the
 table and settles a 1 V step to 1 mV within its settling figure. In the CI run of commit
-88dd3ea the model bench put the slew at 1.37 V/us (ss_hot) to 1.81 V/us (ff_cold) while
+3f6ddb3 the model bench put the slew at 1.37 V/us (ss_hot) to 1.81 V/us (ff_cold) while
 both pairs work, 1.58 V/us at tt. After power-up the buffer, its floating current source
 and the trim DAC are running within the start-up figure of the table.
 
@@ -212,9 +212,9 @@ runs and writes it as ``angle_rail.model`` in its run folder. Its parameters are
      - ar_output with its clamps on, out held by a source
 
 The model does not show the floating-current limit on one slew direction near a rail, the
-summing mirror's doublet (its phase margin reads up to 8.3 to 9.7 degrees high over the
-five corners in the CI run of commit 88dd3ea), noise or supply rejection. In that run its
-unity-gain frequency read 3 to 9% high between the end levels and up to 12.8% high at the
+summing mirror's doublet (its phase margin reads up to 7.9 to 9.7 degrees high over the
+five corners in the CI run of commit 3f6ddb3), noise or supply rejection. In that run its
+unity-gain frequency read 3 to 9% high between the end levels and up to 13.3% high at the
 levels 0.1 V from a rail, where the output devices leave saturation and the second pole
 moves in. It serves for loop settling and for long records that the transistors would take
 hours to run.

@@ -342,8 +342,9 @@ fix has not landed says so and names the pending row that holds it.
        overshoot after a wake"). The wake bench wakes held at 0.1 V, mid-supply and
        VDD-0.1 V, moved both ways, after a 200 ns pulse and a 1 us power-down, at code 0
        and both signs of full scale.
-     - wake_excursion at every corner. The aim of 25 mV is not met at a full-scale code,
-       where out steps by the trim shift while the DAC is dark.
+     - wake_excursion at every corner: 28.7 to 45.8 mV in the CI run of commit 3f6ddb3.
+       The aim of 25 mV is not met at a full-scale code, where out steps by the trim shift
+       while the DAC is dark.
    * - P2
      - vref_hi returned from below: MB9 (on bn) sank 0.3 us before its source MRHT (on
        bp_tail) conducted, and tp, the P pair's tail and well, followed through M5 to
@@ -352,14 +353,15 @@ fix has not landed says so and names the pending row that holds it.
      - MB9 takes its current from bp_tail through a quarter-size copy, and MCRH holds
        vref_hi on tp until rdy. vref_lo was checked the same way and moves only upward.
      - wake bench prints tp_min_v, vref_hi_min_v and vref_lo_max_v; own row wake_tp_min
-       (at least -0.3 V).
+       (at least -0.3 V), 0.367 V at worst in the CI run of commit 3f6ddb3.
    * - P3
      - Entering power-down near VDD pulled the held output 13 to 23 mV as tp fell.
      - a held tuning line moves at entry
      - The vref_hi clamp onto tp keeps M5 off without moving tp (Design failures, "Output
        step at power-down entry"). tp is not tied to a rail (Q1).
      - powerdown bench prints the step 5 us after pd rises at 0.1 V, mid-supply and
-       VDD-0.1 V; own row pd_entry_step (at most 10 mV).
+       VDD-0.1 V; own row pd_entry_step (at most 10 mV), 6.2 to 9.2 mV in the CI run of
+       commit 3f6ddb3.
    * - P4
      - The start-up row passed with the start-up branch disabled, because the ramps never
        reach the floating source's dark state.
@@ -418,7 +420,8 @@ fix has not landed says so and names the pending row that holds it.
        of a sample and of the model's tester share one ngspice process, the handover
        bench steps at most 1 us, and the layout configuration's follower row has its own
        staircase on slow edges.
-     - README CPU table from the CI run.
+     - README CPU table: the CI run of commit 3f6ddb3 took 16.8 minutes and 4,757 CPU
+       seconds in the models configuration's benches.
    * - Q1
      - Holding tp at vdd in power-down turns M1 and M2 on from the pins, about 8 uA.
      - pd_current fails

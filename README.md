@@ -33,79 +33,89 @@ nets and tracks: 180.6 by 196.7 um, 35,524 um2, DRC clean and LVS matched.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 88dd3ea on 2026-12-26,
-which ran `signoff run` on both configurations in 26.8 minutes: five corners, 20 mismatch
+Every figure below comes from `.ci/run` on a clean clone of commit 3f6ddb3 on 2026-12-26,
+which ran `signoff run` on both configurations in 16.8 minutes: five corners, 20 mismatch
 samples where a row has samples. Every transistor figure is of the extracted layout (C only).
 The specification asks for the loop rows on the extracted layout and for the others on the
 schematic or the transistors; the extraction holds every device of the schematic and its
 wiring, so it is used for all of them. The model row compares the Verilog-A model, fitted
 from the model bench's own block runs, with the extracted macro. `signoff/angle_rail.toml`
-ends SIGNOFF OPEN, only on offset_trimmed_rails, the trim point near each rail that the
-next issue builds, and `signoff/angle_rail_layout.toml` ends SIGNOFF PASS. The datasheet has
-the least, typical and greatest figure of each row, and the curves.
+ends SIGNOFF OPEN, only on offset_trimmed_rails, the trim point near each rail that is
+still to be built, and `signoff/angle_rail_layout.toml` ends SIGNOFF PASS. The datasheet
+has the least, typical and greatest figure of each row, and the curves.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| Supply current, input at mid-supply | at most 50 uA | 40.37 uA | tt | extracted |
-| Unity-gain frequency, least | at least 500 kHz | 692.1 kHz | ss_hot | extracted |
-| UGF ratio, 0.1 V to VDD-0.1 V | at most 1.6 | 1.193 | ff_hot | extracted |
-| Phase margin, least | at least 50 deg | 63.88 deg | ff_hot | extracted |
-| Offset after trim | at most 0.5 mV | 0.254 mV | tt sample 9 | extracted |
-| Offset before trim (reported) | none | 8.01 mV | tt sample 12 | extracted |
-| Settling of a 1 V step to 1 mV | at most 8 us | 1.28 us | ss_hot | extracted |
+| Supply current, input at mid-supply | at most 50 uA | 40.90 uA | tt | extracted |
+| Unity-gain frequency, least | at least 500 kHz | 689.5 kHz | ss_hot | extracted |
+| UGF ratio, 0.1 V to VDD-0.1 V | at most 1.6 | 1.203 | ff_hot | extracted |
+| Phase margin, least | at least 50 deg | 62.72 deg | ff_hot | extracted |
+| Offset after trim | at most 0.5 mV | 0.291 mV | tt sample 4 | extracted |
+| Offset before trim (reported) | none | 10.19 mV | tt sample 10 | extracted |
+| Settling of a 1 V step to 1 mV | at most 8 us | 1.30 us | ss_hot | extracted |
 | Headroom to vdd, sourcing 50 uA | at most 150 mV | 4.05 mV | ss_hot | extracted |
-| Headroom to vss, sinking 50 uA | at most 150 mV | 3.23 mV | ss_hot | extracted |
-| Follower error, typical corner | at most 2 mV | 0.196 mV | tt | extracted |
-| Follower error, every corner | at most 5 mV | 0.375 mV | ff_hot | extracted |
-| Start-up, code 0 and full scale | at most 50 us | 11.01 us | ss_cold, 10 us ramp | extracted |
-| Supply current in power-down | at most 1 uA | 2.2 nA | ff_hot | extracted |
-| Wake-up from power-down | at most 20 us | 14.59 us | ff_hot | extracted |
+| Headroom to vss, sinking 50 uA | at most 150 mV | 3.36 mV | ss_hot | extracted |
+| Follower error, typical corner | at most 2 mV | 0.202 mV | tt | extracted |
+| Follower error, every corner | at most 5 mV | 0.382 mV | ff_hot | extracted |
+| Start-up, code 0, full scale and from the dark state | at most 50 us | 16.67 us | ss_cold, 10 us ramp | extracted |
+| Supply current in power-down | at most 1 uA | 4.0 nA | ff_hot | extracted |
+| Wake-up from power-down | at most 20 us | 13.04 us | ss_hot | extracted |
 | Offset after trim at both rail points | at most 0.5 mV | not built, pending | | |
-| Model against transistors, UGF | at most 15 % | 12.82 % | ff_hot | model and extracted |
-| Trimmed offset drift, -40 to 85 C (stretch) | at most 1 mV | 0.321 mV | tt sample 12 | extracted |
-| Offset step at the handover (stretch) | at most 2 mV | 2.10 mV, missed | tt sample 14 | extracted |
-| Brown-out release (own row) | at most 2.8 V | 2.779 V | ss_hot | extracted |
-| UGF ratio at 0.1 V, mid-supply and VDD-0.1 V (own row) | at most 1.6 | 1.058 | ss_cold | extracted |
+| Model against transistors, UGF | at most 15 % | 13.32 % | ff_hot | model and extracted |
+| Trimmed offset drift, -40 to 85 C (stretch) | at most 1 mV | 0.333 mV | tt sample 20 | extracted |
+| Offset step at the handover (stretch) | at most 2 mV | 2.91 mV, missed | tt sample 3 | extracted |
+| Brown-out release (own row) | at most 2.8 V | 2.777 V | ss_hot | extracted |
+| UGF ratio at 0.1 V, mid-supply and VDD-0.1 V (own row) | at most 1.6 | 1.053 | ss_cold | extracted |
 | Out leakage in power-down, out at 0 V and VDD (own row) | at most 10 nA | 1.37 nA | ff_hot | extracted |
-| Output excursion during a wake (own row) | at most 50 mV | 46.1 mV | ff_cold | extracted |
+| Output excursion during a wake (own row) | at most 50 mV | 45.75 mV | ff_cold | extracted |
+| Least voltage of tp over every wake (own row) | at least -0.3 V | 0.367 V | ff_hot | extracted |
+| Output step at power-down entry (own row) | at most 10 mV | 9.2 mV | ff_cold | extracted |
 
-Every limit above is the specification's, except the own rows, which are ours. The same CI
-run passes DRC, LVS and the follower row on the extracted macro alone in
+Every limit above is the specification's, except the own rows, which are ours. The wake
+rows cover wakes with the input held at 0.1 V, mid-supply and VDD-0.1 V, moved both ways,
+after a 200 ns pulse and after a 1 us power-down, at code 0 and both signs of full scale,
+and each wake must land where it left. We aimed at 25 mV for the excursion and 12 us for
+the wake. A code-0 wake stays within about 25 mV at every corner, but a full-scale wake
+steps by the trim shift while the DAC relights, so those aims are not met. The same CI run
+passes DRC, LVS and the follower row on the extracted macro alone in
 `signoff/angle_rail_layout.toml`, and catches the three planted faults. A start-up sense
 device drawn with its source on the gate it senses fails the startup row. The three output
 units of M10 drawn onto their own diode's drain fail the UGF ratio at 0.1 V, mid-supply and
 VDD-0.1 V, the own row of the short loop_rails bench, at every corner. The P input pair
 drawn in a vdd well fails LVS. Both circuit faults are patched into the schematic and the
-layout alike. Our own count of LU.b and the wide-metal spacing rules (`layout/rules.py`) is
-not a figure of the circuit, so it is no signoff row: `make check` runs it with `--strict`
-on the built GDS before the sign-off, and any violation fails CI. It finds none. The
-crossing corners (sf, fs, fast and hot at 3.0 V, slow and cold at 3.6 V, passives against
-transistors) are run outside CI by `make crossings`. Its last run, of 2026-12-25 on the
-extraction before power-down was added, met every row at every crossing, with the least
-phase margin 63.9 deg (ff, 3.0 V, 85 C) and the highest brown-out release 2.726 V (ss and
-hot with the passives at bcs). It has not been run on the macro with power-down.
+layout alike. No corner holds the floating source's dark state without the start-up branch,
+so no fault of a branch that never fires is planted (Design failures, "No dark state held
+without the start-up branch"). Our own count of LU.b and the wide-metal spacing rules
+(`layout/rules.py`) is not a figure of the circuit, so it is no signoff row: `make check`
+runs it with `--strict` on the built GDS before the sign-off, and any violation fails CI.
+It finds none. The crossing corners (sf, fs, fast and hot at 3.0 V, slow and cold at 3.6 V,
+passives against transistors) are run outside CI by `make crossings`. Its last run, of
+2026-12-25 on the extraction before power-down was added, met every row at every crossing,
+with the least phase margin 63.9 deg (ff, 3.0 V, 85 C) and the highest brown-out release
+2.726 V (ss and hot with the passives at bcs). It has not been run on the macro with
+power-down.
 
-The CI run took 26.8 minutes, over our aim of 20 minutes on 8 cores. The models
-configuration's benches took 1228 s of the run and 9,230 CPU seconds between them, so they
-kept all 8 cores busy. Each bench's CPU seconds in that run, as the benches print them
+The CI run took 16.8 minutes, within our aim of 20 minutes on 8 cores. The models
+configuration's row checks took 660 s of the run and 4,757 CPU seconds between them, and
+its planted faults 281 s. Each bench's CPU seconds in that run, as the benches print them
 (ngspice's own time for decks, the command's with its children for the command benches):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Total |
 |---|---|---|---|---|---|---|
-| supply | 21 | | | | | 21 |
-| loop | 292 | 265 | 247 | 347 | 303 | 1455 |
-| loop_rails | 15 | 15 | 14 | 16 | 14 | 75 |
-| settle | 27 | 69 | 18 | 69 | 21 | 204 |
-| swing | 25 | 104 | 26 | 106 | 25 | 284 |
-| follow | 68 | 154 | 53 | 175 | 64 | 514 |
-| startup, two ramps | 10 runs of 60 to 72 | | | | | 673 |
-| brownout | 57 | 59 | 57 | 56 | 54 | 283 |
-| powerdown | 19 | 22 | 18 | 20 | 18 | 98 |
-| wake | 75 | 80 | 67 | 79 | 69 | 370 |
-| model | 449 | 428 | 395 | 512 | 454 | 2238 |
-| trim, 20 samples at tt | 42 to 117 each | | | | | 989 |
-| handover, 20 samples at tt | 27 to 42 each | | | | | 746 |
-| drift, 20 samples at tt | 43 to 130 each | | | | | 1278 |
+| supply | 25 | | | | | 25 |
+| loop | 77 | 70 | 69 | 80 | 78 | 373 |
+| loop_rails | 20 | 17 | 20 | 16 | 15 | 87 |
+| settle | 18 | 87 | 19 | 53 | 19 | 196 |
+| swing | 4 | 66 | 7 | 69 | 4 | 150 |
+| follow | 13 | 39 | 12 | 46 | 13 | 124 |
+| startup, two ramps and the dark start | 10 runs of 27 to 132 | | | | | 790 |
+| brownout | 62 | 65 | 62 | 79 | 71 | 340 |
+| powerdown | 54 | 64 | 51 | 58 | 47 | 272 |
+| wake | 192 | 202 | 189 | 204 | 182 | 968 |
+| model | 110 | 116 | 108 | 112 | 105 | 551 |
+| trim, 20 samples at tt | 9 to 11 each | | | | | 190 |
+| handover, 20 samples at tt | 11 to 26 each | | | | | 267 |
+| drift, 20 samples at tt | 18 to 33 each | | | | | 423 |
 
 The loop bench takes its first level, 0.1 V, from a 10 us transient that starts from zero.
 One transient then walks the input through every later level, 2 us at each, and each later
