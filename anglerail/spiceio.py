@@ -22,15 +22,19 @@ def _is_number(token):
     return True
 
 
-def read_wrdata(path, ncols=None):
-    """Rows of a wrdata file as a 2-D float array, header line skipped."""
-    path = Path(path)
+def _read_text(path):
     try:
-        text = path.read_text(encoding="ascii", errors="replace")
+        return path.read_text(encoding="ascii", errors="replace")
     except FileNotFoundError:
         raise MeasurementError(f"{path}: no such file") from None
     except OSError as exc:
         raise MeasurementError(f"{path}: cannot read ({exc.strerror})") from None
+
+
+def read_wrdata(path, ncols=None):
+    """Rows of a wrdata file as a 2-D float array, header line skipped."""
+    path = Path(path)
+    text = _read_text(path)
 
     lines = [(n, line.split()) for n, line in enumerate(text.splitlines(), 1)]
     lines = [(n, tokens) for n, tokens in lines if tokens]
@@ -116,12 +120,7 @@ def read_point(path, required=()):
     `name = value` lines, each name once, and every name in required.
     """
     path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii", errors="replace")
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except OSError as exc:
-        raise MeasurementError(f"{path}: cannot read ({exc.strerror})") from None
+    text = _read_text(path)
 
     values = {}
     for n, line in enumerate(text.splitlines(), 1):
