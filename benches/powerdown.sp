@@ -11,6 +11,9 @@
 * supply ramp, then idle
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Iib 0 ibias dc 2u
+* the bias line from the chip's reference; without it the case with out forced stopped on
+* ibias 1.2 us into the ramp on the schematic at tt, abstol and trtol notwithstanding
+Cib ibias 0 1p
 Vtrim trim 0 0
 
 * input through the source impedance; a step at tpd that pd interrupts mid-slew

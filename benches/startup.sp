@@ -32,6 +32,10 @@ Cload out 0 20p
 * ff_cold, whatever first step was tried. It adds picoamperes against the DAC's 8 nA units.
 .option rshunt=1e12
 
+* A 10 pA current tolerance, ten times ngspice's default: on the schematic at tt the 10 us
+* ramp at full scale stopped on ibias 15 us in without it.
+.option abstol=1e-11
+
 .control
 save v(vdd) v(src) v(out) v(ibias) v(xdut.bp_tail)
 save v(xdut.xsumming.fa) v(xdut.xsumming.sf1) v(xdut.xsumming.fb) v(xdut.xsumming.sf3)

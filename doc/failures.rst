@@ -261,8 +261,15 @@ Ramps that stalled on ibias
   supply. With abstol=1e-11 and trtol=1 together it ran through at all five corners, with
   the same figures within 0.1 % of the supply current in power-down except at ff_hot
   (4.0 against 4.6 nA, still decaying at 200 us), at 2.7 times the CPU time (``signoff sim``
-  of the extraction, 2026-12-26, outside CI). We have not found which device's model stops
-  the step.
+  of the extraction, 2026-12-26, outside CI). On the schematic at tt the power-down bench
+  still stopped, 1.2 us into the ramp in the case with out forced, and the start-up bench
+  15 us into its full-scale 10 us ramp (``signoff sim --schematic``). A 1 pF capacitor on
+  ibias in the power-down bench, standing for the bias line from the chip's reference, and
+  the 10 pA tolerance in the start-up bench let both run on the schematic at tt and on the
+  extraction at every corner. In the stopped power-down case the pass device XMPASS sat
+  with ibias at 0.71 V, above vdd at 0.40 V, and bn near 0 V; replacing it with a resistor,
+  swapping its drain and source in the netlist, or 0.2 pF on ibias each let that deck run.
+  We have not found what in the device model stops the step.
 
 Slow ramp that stalled again after the power-down repairs
   The start-up bench's 1 ms ramp stopped with 'timestep too small' on ibias at ss_cold
