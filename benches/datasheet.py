@@ -27,6 +27,7 @@ from anglerail.spiceio import read_figures, read_wrdata  # noqa: E402
 CONFIG = "benches/datasheet.toml"
 SIGNOFF_CONFIG = "signoff/angle_rail.toml"
 LIMITS = ROOT / "signoff" / "angle_rail.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SAMPLES = 20
 CORES = 3
@@ -177,8 +178,27 @@ def trimmed_limit_mv():
 
 # runs
 
-def simulate(config, bench, out, corners, *extra):
-    """One signoff sim of a bench at the corners; its spec folder, or CurveError."""
+def pending_rows():
+    """Rows of the models configuration that signoff/pending holds open."""
+    text = PENDING.read_text()
+    return {line.split()[0].split(":")[-1] for line in text.splitlines()
+            if line.startswith("angle_rail:spec:")}
+
+
+def failed_rows(said):
+    """Names of the rows that a signoff sim printed as neither met nor measured."""
+    found = re.findall(r"^row (\w+), ([^:]+):", said, re.MULTILINE)
+    if not found:
+        raise CurveError("signoff sim printed no row")
+    return {name for name, status in found if not status.startswith(("met", "measured"))}
+
+
+def simulate(config, bench, out, corners, *extra, open_rows=()):
+    """One signoff sim of a bench at the corners; its spec folder, or CurveError.
+
+    A run that fails only on rows in open_rows, which are not built yet, still gives its
+    curve.
+    """
     command = ["signoff", "sim", config, bench, "--corner", ",".join(corners),
                "-j", str(CORES), "--out", str(out), *extra]
     print(" ".join(command), flush=True)
@@ -189,6 +209,8 @@ def simulate(config, bench, out, corners, *extra):
     said = done.stdout + done.stderr
     out.parent.mkdir(parents=True, exist_ok=True)
     out.with_suffix(".txt").write_text(said)
+    if done.returncode == 1 and open_rows and not failed_rows(said) - set(open_rows):
+        return out / "spec" / bench
     if done.returncode != 0:
         lines = [line.strip() for line in said.splitlines()
                  if line.strip() and not line.startswith("Not a sign-off")]
@@ -387,8 +409,9 @@ def make_psrr(record, doc):
 
 
 def make_offset_trim(record, doc):
+    # the trim bench also prints the rail rows, which are not built yet
     spec = simulate(SIGNOFF_CONFIG, "trim", RUNS / "offset_trim", ("tt",),
-                    "--samples", str(SAMPLES))
+                    "--samples", str(SAMPLES), open_rows=pending_rows())
     offsets = read_offsets(spec)
     for sample in range(SAMPLES):
         record.rows.append((f"tt sample {sample + 1}",

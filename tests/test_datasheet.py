@@ -173,3 +173,25 @@ def test_sim_that_leaves_no_figures_fails(tmp_path, monkeypatch):
     record = datasheet.make("noise", "abc1234", "2026-01-01", doc=tmp_path)
     assert "run.log: no such file" in record.error
     assert not (tmp_path / "noise.png").exists()
+
+
+SIM_SAID = """trim tt mismatch: offset_trimmed_mv=0.01776..0.2905(sigma 0.086)
+row offset_trimmed, met: 0.2905 mV (at most 0.5) at tt sample 4; 20 values from 0.01776 to 0.2905
+row offset_untrimmed, measured: 5.761 mV (no limit) at tt sample 1; 20 values from 0.2927 to 10.19
+row offset_trimmed_rails, not measured: 20 of 20 runs gave no value: at tt sample 1, no line
+Not a sign-off. Configured netlists; runs in build/datasheet/offset_trim/spec
+"""
+
+
+def test_failed_rows_are_those_neither_met_nor_measured():
+    assert datasheet.failed_rows(SIM_SAID) == {"offset_trimmed_rails"}
+
+
+def test_a_missed_row_counts_as_failed():
+    said = SIM_SAID.replace("row offset_trimmed, met:", "row offset_trimmed, missed:")
+    assert datasheet.failed_rows(said) == {"offset_trimmed", "offset_trimmed_rails"}
+
+
+def test_sim_without_rows_fails():
+    with pytest.raises(datasheet.CurveError, match="no row"):
+        datasheet.failed_rows("ngspice stopped\n")
