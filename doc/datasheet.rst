@@ -149,7 +149,8 @@ behind each curve, its corners and its figures are listed in ``doc/curves.rst``.
 
 .. figure:: wake.png
 
-   Output through an upward and a downward wake at the full-scale code, from pd falling.
+   Output through a held wake at VDD-0.1 V, an upward and a downward wake at the full-scale
+   code, from pd falling.
 
 .. figure:: layout.png
 
