@@ -420,8 +420,9 @@ fix has not landed says so and names the pending row that holds it.
        of a sample and of the model's tester share one ngspice process, the handover
        bench steps at most 1 us, and the layout configuration's follower row has its own
        staircase on slow edges.
-     - README CPU table: the CI run of commit 3f6ddb3 took 16.8 minutes and 4,757 CPU
-       seconds in the models configuration's benches.
+     - README CPU table: the CI run of commit 0a7c6bf took 19.5 minutes and 5,385 CPU
+       seconds in the models configuration's benches, that of 3f6ddb3 16.8 minutes and
+       4,757 CPU seconds.
    * - Q1
      - Holding tp at vdd in power-down turns M1 and M2 on from the pins, about 8 uA.
      - pd_current fails

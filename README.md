@@ -33,8 +33,8 @@ nets and tracks: 180.6 by 196.7 um, 35,524 um2, DRC clean and LVS matched.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 3f6ddb3 on 2026-12-26,
-which ran `signoff run` on both configurations in 16.8 minutes: five corners, 20 mismatch
+Every figure below comes from `.ci/run` on a clean clone of commit 0a7c6bf on 2026-12-26,
+which ran `signoff run` on both configurations in 19.5 minutes: five corners, 20 mismatch
 samples where a row has samples. Every transistor figure is of the extracted layout (C only).
 The specification asks for the loop rows on the extracted layout and for the others on the
 schematic or the transistors; the extraction holds every device of the schematic and its
@@ -57,7 +57,7 @@ has the least, typical and greatest figure of each row, and the curves.
 | Headroom to vss, sinking 50 uA | at most 150 mV | 3.36 mV | ss_hot | extracted |
 | Follower error, typical corner | at most 2 mV | 0.202 mV | tt | extracted |
 | Follower error, every corner | at most 5 mV | 0.382 mV | ff_hot | extracted |
-| Start-up, code 0, full scale and from the dark state | at most 50 us | 16.67 us | ss_cold, 10 us ramp | extracted |
+| Start-up, code 0, full scale and from the dark state | at most 50 us | 16.62 us | ss_cold, 10 us ramp | extracted |
 | Supply current in power-down | at most 1 uA | 4.0 nA | ff_hot | extracted |
 | Wake-up from power-down | at most 20 us | 13.04 us | ss_hot | extracted |
 | Offset after trim at both rail points | at most 0.5 mV | not built, pending | | |
@@ -95,27 +95,30 @@ with the least phase margin 63.9 deg (ff, 3.0 V, 85 C) and the highest brown-out
 2.726 V (ss and hot with the passives at bcs). It has not been run on the macro with
 power-down.
 
-The CI run took 16.8 minutes, within our aim of 20 minutes on 8 cores. The models
-configuration's row checks took 660 s of the run and 4,757 CPU seconds between them, and
-its planted faults 281 s. Each bench's CPU seconds in that run, as the benches print them
+The CI run took 19.5 minutes, within our aim of 20 minutes on 8 cores. The models
+configuration's row checks took 743 s of the run and 5,385 CPU seconds between them, and
+its planted faults 349 s. The CI run of commit 3f6ddb3, whose benches differ only in the
+start-up and power-down decks, took 16.8 minutes and 4,757 CPU seconds, and the benches
+that did not change took 10 to 15 % longer in the later run, so the margin to the aim is
+small. Each bench's CPU seconds in that run, as the benches print them
 (ngspice's own time for decks, the command's with its children for the command benches):
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Total |
 |---|---|---|---|---|---|---|
-| supply | 25 | | | | | 25 |
-| loop | 77 | 70 | 69 | 80 | 78 | 373 |
-| loop_rails | 20 | 17 | 20 | 16 | 15 | 87 |
-| settle | 18 | 87 | 19 | 53 | 19 | 196 |
-| swing | 4 | 66 | 7 | 69 | 4 | 150 |
-| follow | 13 | 39 | 12 | 46 | 13 | 124 |
-| startup, two ramps and the dark start | 10 runs of 27 to 132 | | | | | 790 |
-| brownout | 62 | 65 | 62 | 79 | 71 | 340 |
-| powerdown | 54 | 64 | 51 | 58 | 47 | 272 |
-| wake | 192 | 202 | 189 | 204 | 182 | 968 |
-| model | 110 | 116 | 108 | 112 | 105 | 551 |
-| trim, 20 samples at tt | 9 to 11 each | | | | | 190 |
-| handover, 20 samples at tt | 11 to 26 each | | | | | 267 |
-| drift, 20 samples at tt | 18 to 33 each | | | | | 423 |
+| supply | 28 | | | | | 28 |
+| loop | 80 | 80 | 77 | 91 | 89 | 417 |
+| loop_rails | 18 | 18 | 17 | 20 | 17 | 90 |
+| settle | 23 | 103 | 21 | 66 | 21 | 235 |
+| swing | 6 | 77 | 4 | 86 | 4 | 177 |
+| follow | 17 | 48 | 16 | 54 | 16 | 151 |
+| startup, two ramps and the dark start | 10 runs of 31 to 163 | | | | | 954 |
+| brownout | 65 | 75 | 64 | 81 | 70 | 355 |
+| powerdown | 58 | 77 | 55 | 64 | 56 | 310 |
+| wake | 207 | 213 | 196 | 216 | 187 | 1019 |
+| model | 128 | 128 | 125 | 132 | 124 | 636 |
+| trim, 20 samples at tt | 10 to 14 each | | | | | 230 |
+| handover, 20 samples at tt | 11 to 27 each | | | | | 289 |
+| drift, 20 samples at tt | 19 to 36 each | | | | | 492 |
 
 The loop bench takes its first level, 0.1 V, from a 10 us transient that starts from zero.
 One transient then walks the input through every later level, 2 us at each, and each later
