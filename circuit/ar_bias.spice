@@ -92,7 +92,7 @@ XMRHT rh1 bp_tail vdd vdd sg13_hv_pmos w=40u l=4u ng=5
 
 * vref_hi onto tp until the bias is back, which holds M5 off without moving tp
 * Left floating, vref_hi followed tp down through M5's 1 pF of gate, and out moved 6 to
-* 18 mV at entry near vdd; clamped to vdd, it lifted tp and out moved 10 to 12 mV the
+* 18 mV at entry near vdd; clamped to vdd, it lifted tp and out moved 9 to 12 mV the
 * other way (Design failures, "Output step at power-down entry").
 XMCRH vref_hi rdy tp vdd sg13_hv_pmos w=1u l=1u
 
