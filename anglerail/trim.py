@@ -59,7 +59,12 @@ def _code(sign, magnitude, bits):
 
 
 def search(measure, polarity=+1, bits=5):
-    """Find the trim code that brings measure(code) closest to zero."""
+    """Find the trim code that brings measure(code) closest to zero.
+
+    measure(code) sets the trim pins and returns the output error at mid-supply in volts,
+    taken as out - inp. trim5 high lowers the output, so a positive error takes sign 1.
+    Pass polarity=-1 for a measure that returns inp - out.
+    """
     if polarity not in (1, -1):
         raise MeasurementError(f"trim polarity must be +1 or -1, got {polarity!r}")
     full = (1 << bits) - 1

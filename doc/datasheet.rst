@@ -69,7 +69,11 @@ it, finds the magnitude by successive approximation and checks the neighbouring 
 offset beyond the 31-step full scale is reported as out of range with the full-scale code.
 The same run read a trim step of 0.575 mV at tt, 0.51 mV at ff_cold and 0.64 mV at
 ss_hot, equal for both signs within 0.3 uV. The procedure is ``anglerail.trim.search``,
-which takes a function that sets a code and returns the measured error in volts.
+which takes a function that sets a code and returns the error in volts as the output less
+the input (out - inp). trim5 high lowers the output and trim5 low raises it, so a positive
+error takes sign 1. A function that returns inp - out must be passed with
+``polarity=-1``, because the default reads it the wrong way round and reports every part
+out of range at full scale with its offset made worse.
 
 Power-down
 ----------
@@ -113,8 +117,10 @@ A pending row is listed in ``signoff/pending`` with its reason.
 
 .. include:: results.rst
 
-The handover offset step is a stretch row and is missed: one of 20 samples passes 2 mV. The
-cure, a second trim point near each rail, is later work.
+The handover offset step is a stretch row and is missed. Three of the 20 samples are over
+2 mV, the worst 2.91 mV at tt sample 3 (CI run of commit 3f6ddb3, with the same circuit and
+handover bench as the table's run). The cure, a second trim point near each rail, is later
+work.
 
 Curves
 ------

@@ -176,9 +176,12 @@ tester through power-down.
 The tester procedure reads the output error at mid-supply for code 0 and takes the sign from
 it, then finds the magnitude by successive approximation and checks the neighbouring codes.
 An offset beyond full scale is reported as out of range with the full-scale code. On the
-bench, `anglerail.trim.search` takes a function that sets a code and returns the measured
-error in volts. In CI the same function reads one ngspice session per sample, the first
-code at a DC point and each later code 50 us after its trim pins change (`benches/trim.py`).
+bench, `anglerail.trim.search` takes a function that sets a code and returns the error in
+volts as the output less the input (out - inp). trim5 high lowers the output, so a positive
+error takes sign 1. A function that returns inp - out needs `polarity=-1`, or every part
+comes back out of range at full scale with its offset made worse. In CI the same function
+reads one ngspice session per sample, the first code at a DC point and each later code
+50 us after its trim pins change (`benches/trim.py`).
 
 ## Building and checking
 
